@@ -1,0 +1,5 @@
+"""Sizing, netlists and layouts of flipped-voltage-follower buffers on SKY130."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

@@ -1,0 +1,1 @@
+"""gdstk primitives and cells on the sky130 GDS layers."""
