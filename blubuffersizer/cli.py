@@ -1,0 +1,36 @@
+import argparse
+import sys
+
+from . import design
+
+
+def command_netlist(args):
+    from . import netlist
+
+    for path in netlist.write_all(args.design):
+        print(f"wrote {path}")
+    return 0
+
+
+def command_layout(args):
+    from .layout import cells
+
+    for path in cells.write_all(args.design, names=args.cells or None):
+        print(f"wrote {path}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="blubuffersizer")
+    parser.add_argument("--design", default=str(design.DEFAULT), help="sizing TOML file")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("netlist", help="write cells/*.spice from the sizing").set_defaults(run=command_netlist)
+    layout = commands.add_parser("layout", help="draw build/gds/*.gds from the sizing")
+    layout.add_argument("cells", nargs="*")
+    layout.set_defaults(run=command_layout)
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (design.DesignError, FileNotFoundError, ValueError) as error:
+        print(f"blubuffersizer: {error}", file=sys.stderr)
+        return 2
