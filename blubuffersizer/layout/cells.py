@@ -1,14 +1,19 @@
 from pathlib import Path
 
 from .. import ROOT, design
-from . import load, mirror, pair, resistor
+import importlib
 
+# module of this package that draws each cell with draw(sizing) -> gdstk.Library
 BUILDERS = {
-    "bdfvf_pair": pair.draw,
-    "bdfvf_mirror": mirror.draw,
-    "bdfvf_load": load.draw,
-    "iref_resistor": resistor.draw,
+    "bdfvf_pair": "pair",
+    "bdfvf_mirror": "mirror",
+    "bdfvf_load": "load",
+    "iref_resistor": "resistor",
 }
+
+
+def builder(name):
+    return importlib.import_module(f"{__package__}.{BUILDERS[name]}").draw
 
 
 def write_all(path=design.DEFAULT, folder=ROOT / "build" / "gds", names=None):
@@ -17,7 +22,7 @@ def write_all(path=design.DEFAULT, folder=ROOT / "build" / "gds", names=None):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name in names or BUILDERS:
-        library = BUILDERS[name](sizing)
+        library = builder(name)(sizing)
         target = folder / f"{name}.gds"
         library.write_gds(str(target))
         written.append(target)
