@@ -20,6 +20,14 @@ def command_layout(args):
     return 0
 
 
+def command_gate(args):
+    from . import gate
+
+    text, verdict = gate.report(gate.run(args.design))
+    print(text)
+    return 0 if verdict or not args.strict else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blubuffersizer")
     parser.add_argument("--design", default=str(design.DEFAULT), help="sizing TOML file")
@@ -28,9 +36,12 @@ def main(argv=None):
     layout = commands.add_parser("layout", help="draw build/gds/*.gds from the sizing")
     layout.add_argument("cells", nargs="*")
     layout.set_defaults(run=command_layout)
+    check = commands.add_parser("gate", help="sweep the core alone and judge the sizing gates")
+    check.add_argument("--strict", action="store_true", help="exit 1 when a gate fails")
+    check.set_defaults(run=command_gate)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (design.DesignError, FileNotFoundError, ValueError) as error:
+    except (design.DesignError, FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"blubuffersizer: {error}", file=sys.stderr)
         return 2

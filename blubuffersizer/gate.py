@@ -1,0 +1,218 @@
+import math
+from concurrent.futures import ThreadPoolExecutor
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT, design, netlist, spice
+
+PFET_PATH = "msky130_fd_pr__pfet_01v8"
+NFET_PATH = "msky130_fd_pr__nfet_01v8"
+CELLS = {"bdfvf_pair": ("xpair", "in out g y vss"), "bdfvf_mirror": ("xmirror", "y g vss")}
+STEP_V = 0.002
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    corner: str
+    temp: float
+    vin: float
+
+
+CONDITIONS = (
+    Condition("ss_cold", "ss", -40, 1.1),
+    Condition("ff_hot", "ff", 125, 1.5),
+)
+
+# sweep of the ideal current into out, A
+SWEEP = (0.1e-6, 11e-6, 0.1e-6)
+
+LIMITS = {
+    "headroom_mv": ("min", 50.0),
+    "drain_mv": ("max", 50.0),
+    "error_mv": ("max", 10.0),
+    "sigma_mv": ("max", 6.0),
+}
+
+
+class GateError(RuntimeError):
+    pass
+
+
+def currents():
+    start, stop, step = SWEEP
+    count = int(round((stop - start) / step)) + 1
+    return [start + index * step for index in range(count)]
+
+
+def matching_constants(path=None):
+    """Threshold matching constants of the kit, V um, keyed by model name."""
+    path = Path(path) if path else spice.kit_library().parent / "continuous" / "models_global.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise GateError(f"{path}: {error}") from error
+    found = {}
+    for model in (netlist.PFET, netlist.NFET):
+        match = re.search(rf"sw_mm_vth0_{model}\s*=\s*([0-9.eE+-]+)", text)
+        if not match:
+            raise GateError(f"{path}: no matching constant for {model}")
+        found[model] = float(match.group(1))
+    return found
+
+
+def finger_paths(sizing):
+    """Device paths of every finger, as ngspice names them, per device."""
+    paths = {}
+    for name in netlist.PAIR:
+        device = sizing["devices"][name]
+        paths[name] = [f"m.xpair.x{name}_{index}.{PFET_PATH}" for index in range(device.fingers)]
+    for name in netlist.MIRROR:
+        device = sizing["devices"][name]
+        paths[name] = [f"m.xmirror.x{name}_{index}.{NFET_PATH}" for index in range(device.fingers)]
+    return paths
+
+
+def deck(sizing, condition, cells_folder):
+    paths = finger_paths(sizing)
+    mn5 = paths["mn5"][0]
+    mn5c = paths["mn5c"][0]
+    start, stop, step = SWEEP
+    sweep = f"dc iout {start} {stop + step / 10} {step}"
+    lines = [
+        f"core sizing gate at {condition.name}",
+        f'.lib "{spice.kit_library()}" {condition.corner}',
+        f'.include "{Path(cells_folder) / "bdfvf_pair.spice"}"',
+        f'.include "{Path(cells_folder) / "bdfvf_mirror.spice"}"',
+        f".temp {condition.temp}",
+        f"vin in 0 {condition.vin}",
+        "vss vss 0 0",
+        "iout 0 out 1u",
+        "xpair in out g y vss bdfvf_pair",
+        "xmirror y g vss bdfvf_mirror",
+        ".control",
+        "set num_threads=1",
+        f"save all @{mn5}[vdsat] @{mn5c}[vdsat]",
+        sweep,
+        "let a = v(xmirror.a)",
+        "let b = v(xmirror.b)",
+        f"let vdsat5 = @{mn5}[vdsat]",
+        f"let vdsat5c = @{mn5c}[vdsat]",
+        "write base.raw out in g y a b vdsat5 vdsat5c",
+    ]
+
+    # one threshold step on every finger of a device at a time
+    for name, fingers in paths.items():
+        for finger in fingers:
+            lines += [f"let shift = @{finger}[delvto] + {STEP_V}", f"alter @{finger}[delvto] = $&shift"]
+        lines += [sweep, f"write shift_{name}.raw out"]
+        for finger in fingers:
+            lines += [f"let shift = @{finger}[delvto] - {STEP_V}", f"alter @{finger}[delvto] = $&shift"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def evaluate(base, shifted, sizing, constants):
+    """Gate figures at every sweep point from the base sweep and the threshold steps."""
+    sigma = {}
+    for name, device in sizing["devices"].items():
+        model = netlist.PFET if name in netlist.PAIR else netlist.NFET
+        sigma[name] = constants[model] / math.sqrt(device.width * device.l)
+    points = []
+    for index, current in enumerate(base["current"]):
+        variance = 0.0
+        for name, trace in shifted.items():
+            sensitivity = (trace[index] - base["out"][index]) / STEP_V
+            variance += (sensitivity * sigma[name]) ** 2
+        # the cascode must stay saturated above its own source and above MN5's saturation voltage
+        floor = max(base["b"][index], base["vdsat5"][index]) + base["vdsat5c"][index]
+        points.append(
+            {
+                "current_ua": current * 1e6,
+                "g_v": base["g"][index],
+                "headroom_mv": (base["g"][index] - floor) * 1e3,
+                "drain_mv": abs(base["a"][index] - base["b"][index]) * 1e3,
+                "error_mv": abs(base["out"][index] - base["in"][index]) * 1e3,
+                "sigma_mv": math.sqrt(variance) * 1e3,
+            }
+        )
+    return points
+
+
+def worst(points):
+    """Worst value of every gate figure over a sweep, with the current where it occurs."""
+    if not points:
+        raise GateError("no sweep points")
+    result = {}
+    for figure, (sense, _) in LIMITS.items():
+        pick = min if sense == "min" else max
+        chosen = pick(points, key=lambda point: point[figure])
+        result[figure] = (chosen[figure], chosen["current_ua"])
+    return result
+
+
+def passes(value, figure):
+    sense, limit = LIMITS[figure]
+    if math.isnan(value):
+        return False
+    return value >= limit if sense == "min" else value <= limit
+
+
+def run_condition(sizing, sizing_path, condition, folder, constants, cells_folder=None):
+    where = Path(folder) / condition.name
+    if cells_folder is None:
+        netlist.write_all(sizing_path, where / "cells")
+        cells = where / "cells"
+    else:
+        cells = Path(cells_folder)
+    spice.run(deck(sizing, condition, cells), where, "gate")
+    base = spice.read_raw(where / "base.raw", ["out", "in", "g", "y", "a", "b", "vdsat5", "vdsat5c"])
+    shifted = {
+        name: spice.read_raw(where / f"shift_{name}.raw", ["out"])["out"] for name in sizing["devices"]
+    }
+    lengths = {len(trace) for trace in shifted.values()} | {len(base["out"])}
+    if lengths != {len(currents())}:
+        raise GateError(f"{where}: sweeps of {sorted(lengths)} points, {len(currents())} expected")
+    base["current"] = currents()
+    return evaluate(base, shifted, sizing, constants)
+
+
+def run(sizing_path=design.DEFAULT, folder=None, conditions=CONDITIONS, cells_folder=None):
+    sizing = design.load(sizing_path)
+    folder = Path(folder or ROOT / "build" / "gate")
+    constants = matching_constants()
+
+    # one ngspice process, in its own folder, for each condition
+    with ThreadPoolExecutor(max_workers=len(conditions)) as pool:
+        jobs = {
+            condition.name: pool.submit(
+                run_condition, sizing, sizing_path, condition, folder, constants, cells_folder
+            )
+            for condition in conditions
+        }
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def report(results, points=(0.1, 1.0, 2.0, 5.0, 8.0, 11.0)):
+    lines = []
+    verdict = True
+    for name, sweep in results.items():
+        lines.append(f"{name}")
+        lines.append(f"  {'I uA':>6} {'g V':>7} {'headroom mV':>12} {'drain mV':>9} {'error mV':>9} {'sigma mV':>9}")
+        for point in sweep:
+            if any(abs(point["current_ua"] - wanted) < 1e-3 for wanted in points):
+                lines.append(
+                    f"  {point['current_ua']:6.1f} {point['g_v']:7.3f} {point['headroom_mv']:12.1f}"
+                    f" {point['drain_mv']:9.1f} {point['error_mv']:9.1f} {point['sigma_mv']:9.2f}"
+                )
+        for figure, (value, current) in worst(sweep).items():
+            ok = passes(value, figure)
+            verdict &= ok
+            sense, limit = LIMITS[figure]
+            bound = ">=" if sense == "min" else "<="
+            lines.append(
+                f"  worst {figure} = {value:.2f} at {current:.1f} uA ({bound} {limit:g}) {'pass' if ok else 'FAIL'}"
+            )
+    lines.append(f"GATE {'PASS' if verdict else 'FAIL'}")
+    return "\n".join(lines), verdict
