@@ -23,7 +23,7 @@ def command_layout(args):
 def command_gate(args):
     from . import gate
 
-    text, verdict = gate.report(gate.run(args.design))
+    text, verdict = gate.report(gate.run(args.design, folder=args.folder))
     print(text)
     return 0 if verdict or not args.strict else 1
 
@@ -37,6 +37,7 @@ def main(argv=None):
     layout.add_argument("cells", nargs="*")
     layout.set_defaults(run=command_layout)
     check = commands.add_parser("gate", help="sweep the core alone and judge the sizing gates")
+    check.add_argument("--folder", help="run folder (default build/gate)")
     check.add_argument("--strict", action="store_true", help="exit 1 when a gate fails")
     check.set_defaults(run=command_gate)
     args = parser.parse_args(argv)
