@@ -1,22 +1,30 @@
-PYTHON ?= python3
+VENV ?= build/venv
+PYTHON = $(VENV)/bin/python
 CONFIG = signoff/bdfvf.toml
+DESIGN = designs/core.toml
 
 .PHONY: all build netlists layouts gate test signoff clean
 
 all: build gate
 
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
 build: netlists layouts
 
-netlists:
-	$(PYTHON) -m blubuffersizer netlist
+netlists: $(VENV)/installed
+	$(PYTHON) -m blubuffersizer --design $(DESIGN) netlist
 
-layouts:
-	$(PYTHON) -m blubuffersizer layout
+layouts: $(VENV)/installed
+	$(PYTHON) -m blubuffersizer --design $(DESIGN) layout
 
-gate:
-	$(PYTHON) -m blubuffersizer gate
+gate: $(VENV)/installed
+	$(PYTHON) -m blubuffersizer --design $(DESIGN) gate
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
 signoff: build

@@ -216,3 +216,40 @@ def report(results, points=(0.1, 1.0, 2.0, 5.0, 8.0, 11.0)):
             )
     lines.append(f"GATE {'PASS' if verdict else 'FAIL'}")
     return "\n".join(lines), verdict
+
+
+def monte_carlo(sizing_path=design.DEFAULT, condition=CONDITIONS[0], current=1e-6, samples=30, folder=None):
+    """Output errors in mV of the core over fixed-seed mismatch samples of the kit."""
+    folder = Path(folder or ROOT / "build" / "gate" / f"mc_{condition.name}")
+    netlist.write_all(sizing_path, folder / "cells")
+    lines = [
+        f"core mismatch at {condition.name}",
+        f'.lib "{spice.kit_library()}" {condition.corner}_mm',
+        f'.include "{folder / "cells" / "bdfvf_pair.spice"}"',
+        f'.include "{folder / "cells" / "bdfvf_mirror.spice"}"',
+        f".temp {condition.temp}",
+        f"vin in 0 {condition.vin}",
+        "vss vss 0 0",
+        f"iout 0 out {current}",
+        "xpair in out g y vss bdfvf_pair",
+        "xmirror y g vss bdfvf_mirror",
+        ".control",
+        "set num_threads=1",
+        "let sample = 1",
+        f"while sample <= {samples}",
+        "  setseed $&sample",
+        "  mc_source",
+        "  op",
+        "  let error = (v(out) - v(in)) * 1000",
+        '  echo "sample $&sample error_mv = $&error"',
+        "  let sample = sample + 1",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ]
+    text = spice.run("\n".join(lines), folder, "mc")
+    values = [float(match) for match in re.findall(r"^sample \d+ error_mv = (\S+)", text, re.M)]
+    if len(values) != samples:
+        raise GateError(f"{folder}: {len(values)} of {samples} mismatch samples printed")
+    return values

@@ -1,0 +1,96 @@
+Review table
+============
+
+The plan of the class-AB BDFVF was reviewed before any design work, and a second set of cases was read from the plan and the specification later. This table keeps the outcome of every finding as this project has it now. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it open.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 30 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - O1
+     - Node ``g`` has no headroom at ss, -40 C, Vin = 1.1 V, so MN5 leaves saturation and the output moves.
+     - high
+     - Short, wide MP1/MP2 and a wide MN5 keep ``g`` above the saturation voltages of MN5 and its cascode plus 50 mV over the whole sweep.
+     - ``python -m blubuffersizer gate`` (headroom figure), ``tests/test_gate.py``
+   * - B1b
+     - MN5 sees a lower drain voltage than MN4 and carries less current, which appears as offset.
+     - high
+     - MN4 and MN5 are self-cascoded (MN4C, MN5C). MN4's gate is tied to the drain of its cascode, so the two bottom drains sit at the same voltage.
+     - gate command (drain figure), ``tests/test_gate.py``
+   * - B2
+     - Mismatch of the first-cut sizes exceeds the 40 mV row, because bulk drive multiplies device mismatch by gm/gmb.
+     - high
+     - The gate limits the predicted sigma to 6 mV from the kit's matching constants, which sets the gate areas.
+     - gate command (sigma figure); ``test_predicted_sigma_against_thirty_mismatch_samples``; the ``follower_error_mc`` row is not built yet (``bdfvf:spec:follower_error_mc``)
+   * - O2
+     - The agreement test cannot see a flipped VBS sign at the sized point, where VBS of MP1 is near zero.
+     - high
+     - The agreement test will also hold MP1 at VBS = +/-0.1 V and +/-0.2 V.
+     - not built yet (``unbuilt:tool:agreement``, ``unbuilt:fault:vbs_sign_flip``)
+   * - O4
+     - A bias that feeds MP3 from a mirror can only source the mirrored current, far below the 10 uA load.
+     - high
+     - Attempt B drives MP3 with I3 = m (Ib - a I1), so the push current follows the loop.
+     - not built yet (``bdfvf:spec:load_regulation``)
+   * - O3
+     - Rows held to the schematic and faults aimed at unmet rows had no pending keys, so CI would fail instead of open.
+     - high
+     - The locked pending list holds those keys. Rows under which nothing fails are dropped from the project's copy until their part exists.
+     - ``signoff run`` verdict in ``.ci/run``
+   * - L3
+     - A constant-gm reference without start-up solves in .op but stays dead after a supply ramp.
+     - high
+     - A ``startup`` bench from a VDD ramp and the ``startup_removed`` fault.
+     - not built yet (``bdfvf:spec:startup``, ``unbuilt:fault:startup_removed``)
+   * - L5
+     - ngspice reports a singular matrix and failed stepping, exits 0 and prints a voltage. A guard-ring check that finds no devices passes.
+     - medium
+     - ``blubuffersizer.spice`` fails a run on those messages. The guard-ring check is not built yet.
+     - ``tests/test_spice.py`` (``tests/cases/singular_core.sp``); ``unbuilt:check:guard_ring``
+   * - O5
+     - The DTMOS neighbour sits at VBS near -0.8 V, outside the tables, and its well junction feeds the input.
+     - medium
+     - Tables extend to 0.9 V of forward bias for pfet_01v8, and the comparison reports input current.
+     - not built yet (``unbuilt:tool:lookup_tables``, ``unbuilt:neighbours:comparison``)
+   * - B4
+     - The runs of every row do not fit 60 minutes on two cores.
+     - medium
+     - ``.ci/run`` prints the time of every step. The budget is measured once the benches exist.
+     - ``.ci/run`` step times
+   * - L-retention
+     - ``vdda`` is still near 1.8 V when the pass gate closes, so the buffer sinks the rail's charge.
+     - low
+     - The pattern bench is to include that step in ``rail_error_mv``.
+     - not built yet (``unbuilt:retention:array``)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - failing case
+     - outcome
+     - covered by
+   * - 1
+     - The ``ac`` bench runs only at IL = 0 and the ``load`` bench is a DC sweep, so a loop that oscillates while sinking part of the load passes every row.
+     - Not built yet. The rule is written under Benches in the design document.
+     - ``bdfvf:spec:load_regulation``, ``bdfvf:spec:stability``
+   * - 2
+     - The binding retention rows pass with the pass gate never closed, because the rail holds its charge for 16 fast cycles.
+     - Not built yet. The rule is written under Retention in the design document.
+     - ``retention:spec:retention_cycles``, ``unbuilt:retention:aggressors``
+   * - 3
+     - With MN4 diode-connected by a gate-drain strap its drain sits at VGS4, about 0.3 V above the drain of MN5, so the drain-match gate cannot be met.
+     - Held for the plan and fixed. MN4 and MN5 carry cascodes, MN4's gate is tied to the drain of its cascode, and that link is what the ``mn4_diode_open`` faults remove.
+     - gate command (drain and headroom figures); ``mn4_diode_open_lvs`` fault

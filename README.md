@@ -1,0 +1,41 @@
+# blubuffersizer
+
+blubuffersizer sizes flipped-voltage-follower buffers on SKY130 from ngspice runs of the kit's own models, writes their netlists and draws their layouts with gdstk. Its first block is the class-AB bulk-driven flipped voltage follower (BDFVF) of "Bulk-Driven Flipped Voltage Follower" (Haga and Kale, ISCAS 2009), section III, which is to feed the retention rail of an 8x8 array of 8T bitcells.
+
+## Use
+
+On a fresh machine, from a clone of this repository:
+
+| command | what it does |
+|---|---|
+| `make` | builds the virtual environment, writes `cells/*.spice` and `build/gds/*.gds` from the built-in sizing `designs/core.toml`, and runs the core sizing gate on it |
+| `make test` | runs the tests of the project's own code |
+
+`make signoff` builds everything and runs `signoff run signoff/bdfvf.toml`. `bash .ci/run` does what CI does.
+
+The tool itself is `python -m blubuffersizer COMMAND` with these commands:
+
+| command | job |
+|---|---|
+| `netlist` | writes the schematic of every cell to `cells/` |
+| `layout [CELL ...]` | draws the cells into `build/gds/` |
+| `gate` | sweeps the core alone at ss, -40 C, Vin = 1.1 V and at ff, 125 C, Vin = 1.5 V and judges the sizing gates |
+
+Each takes `--design FILE` to read another sizing.
+
+## Requirements
+
+The project needs Python 3.11 or newer with numpy, scipy, spicelib, gdstk and pytest, which `make` installs from PyPI into `build/venv`. It runs ngspice 45, Magic, Netgen and KLayout as installed on the machine, with the sky130A kit under `$PDK_ROOT`.
+
+Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, a row each with its reason.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `blubuffersizer/` | the tool: `spice` (ngspice runs), `gate` (core sizing gate), `netlist`, `design`, `layout/` (gdstk primitives and cells) |
+| `designs/` | sizings, one TOML file each |
+| `cells/` | schematics written by `netlist` from `designs/core.toml` |
+| `signoff/` | sign-off configuration, the locked specification and the pending list |
+| `doc/` | the design document and the review table |
+| `tests/` | tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
