@@ -105,10 +105,29 @@ def test_deck_steps_every_finger_and_restores_it():
     assert text.count("alter @") == 2 * fingers
 
 
-def test_predicted_sigma_against_thirty_mismatch_samples(tmp_path):
+@pytest.fixture(scope="module")
+def sized_core(tmp_path_factory):
+    return gate.run(design.DEFAULT, folder=tmp_path_factory.mktemp("gate"))
+
+
+@pytest.mark.parametrize("condition", [condition.name for condition in gate.CONDITIONS])
+@pytest.mark.parametrize("figure", list(gate.LIMITS))
+def test_sized_core_meets_every_gate(sized_core, condition, figure):
+    value, current = gate.worst(sized_core[condition])[figure]
+    assert gate.passes(value, figure), f"{figure} = {value:.2f} at {current:.1f} uA"
+
+
+def test_sweep_covers_the_current_range(sized_core):
+    for sweep in sized_core.values():
+        currents = [point["current_ua"] for point in sweep]
+        assert currents[0] == pytest.approx(0.1)
+        assert currents[-1] == pytest.approx(11.0)
+        assert len(currents) == 110
+
+
+def test_predicted_sigma_against_thirty_mismatch_samples(sized_core, tmp_path):
     condition = gate.CONDITIONS[0]
-    results = gate.run(design.DEFAULT, folder=tmp_path / "gate", conditions=(condition,))
-    (predicted,) = [p["sigma_mv"] for p in results[condition.name] if abs(p["current_ua"] - 1.0) < 1e-3]
+    (predicted,) = [p["sigma_mv"] for p in sized_core[condition.name] if abs(p["current_ua"] - 1.0) < 1e-3]
     samples = gate.monte_carlo(design.DEFAULT, condition, 1e-6, 30, tmp_path / "mc")
     measured = statistics.stdev(samples)
     # 30 samples give the sigma to about 13 %, so this bound still catches a factor of 2
