@@ -86,7 +86,18 @@ def test_pair_gates_match_the_sizing(pair_cell, sizing):
     active = sum(table[name].fingers for name in ("mp1", "mp1c", "mp2", "mp2c"))
     ends = sum(2 * len(rows_of(gates_in(pair_cell, box))) for box in well_boxes(pair_cell))
     assert len(found) == active + ends
-    assert {(gate[2], gate[3]) for gate in found} == {(table["mp1"].l, table["mp1"].w)}
+    # dummies are drawn at the length of the lower device
+    expected = {}
+    for name in ("mp1", "mp1c", "mp2", "mp2c"):
+        key = (table[name].l, table[name].w)
+        expected[key] = expected.get(key, 0) + table[name].fingers
+    lower = (table["mp1"].l, table["mp1"].w)
+    expected[lower] += ends
+    counted = {}
+    for gate in found:
+        counted[(gate[2], gate[3])] = counted.get((gate[2], gate[3]), 0) + 1
+    assert counted == expected
+    assert {(gate[2], gate[3]) for gate in found} == {(table[name].l, table[name].w) for name in ("mp1", "mp1c")}
 
 
 def test_mirror_gates_match_the_sizing(mirror_cell, sizing):

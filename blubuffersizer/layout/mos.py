@@ -53,6 +53,7 @@ class Segment:
     drain: str
     gate: str
     source: str
+    l: float = None
 
 
 @dataclass
@@ -60,6 +61,7 @@ class Island:
     strips: list
     gates: list
     dummy: bool = False
+    lengths: list = field(default_factory=list)
 
 
 def check_size(device, w, l, fingers):
@@ -110,6 +112,7 @@ def chain(segments):
             island = Island(strips=strips_of(segment, start), gates=[])
             islands.append(island)
         island.gates.extend([segment.gate] * segment.fingers)
+        island.lengths.extend([segment.l] * segment.fingers)
     return islands
 
 
@@ -129,6 +132,10 @@ class Row:
 
     def __post_init__(self):
         check_size(self.device, self.w, self.l, sum(len(island.gates) for island in self.islands))
+        for island in self.islands:
+            for length in island.lengths:
+                if length is not None:
+                    check_size(self.device, self.w, length, 1)
         if self.dummies < 0:
             raise LayoutError(f"{self.dummies} dummies")
         nets = {net for island in self.islands for net in island.gates}
@@ -150,8 +157,11 @@ class Row:
                 self.strips.append((snap(x), snap(x + STRIP), net, island.dummy, number))
                 x += STRIP
                 if index < len(island.gates):
-                    self.gates.append((snap(x), snap(x + self.l), island.gates[index], island.dummy, number))
-                    x += self.l
+                    length = self.l
+                    if index < len(island.lengths) and island.lengths[index] is not None:
+                        length = island.lengths[index]
+                    self.gates.append((snap(x), snap(x + length), island.gates[index], island.dummy, number))
+                    x += length
             self.spans.append((snap(start), snap(x), island.dummy))
         self.width = snap(x)
         # a short bar is stretched over the outer strips to hold a spine

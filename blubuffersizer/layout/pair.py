@@ -28,8 +28,8 @@ def devices(sizing):
         lower, upper = (table[name] for name in names)
         for device in (lower, upper):
             mos.check_size(DEVICE, device.w, device.l, device.fingers)
-        if (lower.w, lower.l) != (upper.w, upper.l):
-            raise mos.LayoutError(f"{lower.name} and {upper.name} share diffusion and need the same w and l")
+        if lower.w != upper.w:
+            raise mos.LayoutError(f"{lower.name} and {upper.name} share diffusion and need the same w")
         found.append((lower, upper))
     return found
 
@@ -38,8 +38,8 @@ def well_rows(lower, upper, count):
     rows = []
     for index in range(count):
         segments = [
-            mos.Segment(lower.name, share(lower.fingers, count, index), "middle", "gate", "source"),
-            mos.Segment(upper.name, share(upper.fingers, count, index), "drain", "gate", "middle"),
+            mos.Segment(lower.name, share(lower.fingers, count, index), "middle", "gate", "source", lower.l),
+            mos.Segment(upper.name, share(upper.fingers, count, index), "drain", "gate", "middle", upper.l),
         ]
         rows.append(mos.Row(DEVICE, lower.w, lower.l, mos.chain(segments), bulk="bulk"))
     return rows
