@@ -27,32 +27,15 @@ def devices(sizing):
     return found
 
 
+def mirror_row(found, segments, **options):
+    first = found[segments[0][0]]
+    chained = mos.chain([mos.Segment(name, found[name].fingers, *nets) for name, *nets in segments])
+    return mos.Row(DEVICE, first.w, first.l, chained, bulk="vss", **options)
+
+
 def mirror_rows(found):
-    bottom = mos.Row(
-        DEVICE,
-        found["mn4"].w,
-        found["mn4"].l,
-        mos.chain(
-            [
-                mos.Segment("mn4", found["mn4"].fingers, "a", "y", "vss"),
-                mos.Segment("mn5", found["mn5"].fingers, "b", "y", "vss"),
-            ]
-        ),
-        bulk="vss",
-        bulk_vias=True,
-    )
-    top = mos.Row(
-        DEVICE,
-        found["mn4c"].w,
-        found["mn4c"].l,
-        mos.chain(
-            [
-                mos.Segment("mn4c", found["mn4c"].fingers, "ydrain", "y", "a"),
-                mos.Segment("mn5c", found["mn5c"].fingers, "g", "y", "b"),
-            ]
-        ),
-        bulk="vss",
-    )
+    bottom = mirror_row(found, [("mn4", "a", "y", "vss"), ("mn5", "b", "y", "vss")], bulk_vias=True)
+    top = mirror_row(found, [("mn4c", "ydrain", "y", "a"), ("mn5c", "g", "y", "b")])
     return bottom, top
 
 

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .draw import cut_positions, rect, snap
+from .draw import cut_array, cut_positions, rect, snap
 
 # smallest drawn length and finger width of each kit device, in um
 KIT = {
@@ -313,19 +313,11 @@ class PlacedRow:
 
 
 def via2_stack(cell, x0, y0, x1, y1):
-    xs = cut_positions(x0, x1, VIA2, VIA2_SPACE, VIA2_ENCLOSURE)
-    ys = cut_positions(y0, y1, VIA2, VIA2_SPACE, VIA2_ENCLOSURE)
-    for cx in xs:
-        for cy in ys:
-            rect(cell, "via2", cx, cy, cx + VIA2, cy + VIA2)
+    cut_array(cell, "via2", x0, y0, x1, y1, VIA2, VIA2_SPACE, VIA2_ENCLOSURE)
 
 
 def via1_stack(cell, x0, y0, x1, y1):
-    xs = cut_positions(x0, x1, VIA, VIA_SPACE, VIA_ENCLOSURE)
-    ys = cut_positions(y0, y1, VIA, VIA_SPACE, VIA_ENCLOSURE)
-    for cx in xs:
-        for cy in ys:
-            rect(cell, "via", cx, cy, cx + VIA, cy + VIA)
+    cut_array(cell, "via", x0, y0, x1, y1, VIA, VIA_SPACE, VIA_ENCLOSURE)
 
 
 def spine_positions(low, high, count, gate):
