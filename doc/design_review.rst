@@ -1,7 +1,7 @@
 Review table
 ============
 
-The plan of the class-AB BDFVF was reviewed before any design work, and a second set of cases was read from the plan and the specification later. This table keeps the outcome of every finding as this project has it now. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it open.
+The findings of "Design review of the plan" were raised against the plan of the class-AB BDFVF before any design work, and a second set of cases was read from the plan and the specification later. This table keeps the outcome of every finding as this project has it now. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it open.
 
 Plan review
 -----------
