@@ -2,7 +2,7 @@ import gdstk
 import pytest
 
 from blubuffersizer import design, netlist
-from blubuffersizer.layout import load, mim, resistor
+from blubuffersizer.layout import load, mim, resistor, rings
 from blubuffersizer.layout.layers import LAYERS
 
 
@@ -146,7 +146,7 @@ def test_tap_ring_encloses_body(resistor_cell):
     assert len(tap) == 1
     urpm = box(shapes(resistor_cell, "urpm")[0])
     ring = box(tap[0])
-    assert inside(urpm, ring, resistor.TAP_WIDTH + resistor.RING_CLEARANCE - 1e-6)
+    assert inside(urpm, ring, rings.RING + resistor.RING_CLEARANCE - 1e-6)
 
 
 def test_resistor_ports(resistor_cell):

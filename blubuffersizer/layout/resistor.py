@@ -1,7 +1,8 @@
 import gdstk
 
-from .draw import cut_positions, pin, rect, snap
-from .layers import LAYERS
+from . import rings
+from .draw import cut_positions, pin, rect
+from .mos import MCON, MCON_SPACE
 
 CELL = "iref_resistor"
 
@@ -18,15 +19,8 @@ PSDM_MARGIN = 0.11
 URPM_MARGIN = 0.2
 URPM_WIDTH = 1.27
 
-# p-tap ring, um
+# p-tap ring clearance and head cuts, um
 RING_CLEARANCE = 1.0
-TAP_WIDTH = 0.41
-LI_WIDTH = 0.33
-TAP_PSDM = 0.125
-LICON = 0.17
-LICON_SPACE = 0.17
-MCON = 0.17
-MCON_SPACE = 0.19
 MCON_MARGIN = 0.06
 
 
@@ -82,56 +76,6 @@ def body(cell, x, y, w, l):
     return lower, upper
 
 
-def ring(cell, x0, y0, x1, y1):
-    """p-tap ring whose tap has inner edge (x0, y0, x1, y1); returns its met1 box on the left side."""
-    outer = (x0 - TAP_WIDTH, y0 - TAP_WIDTH, x1 + TAP_WIDTH, y1 + TAP_WIDTH)
-    sides = [
-        (outer[0], outer[1], outer[2], y0),
-        (outer[0], y1, outer[2], outer[3]),
-        (outer[0], y0, x0, y1),
-        (x1, y0, outer[2], y1),
-    ]
-    inset = (TAP_WIDTH - LI_WIDTH) / 2
-    for side in sides:
-        rect(cell, "tap", *side)
-    psdm_outer = [value + sign * TAP_PSDM for value, sign in zip(outer, (-1, -1, 1, 1))]
-    psdm_inner = [value - sign * TAP_PSDM for value, sign in zip((x0, y0, x1, y1), (-1, -1, 1, 1))]
-    ring_polygon(cell, "psdm", psdm_outer, psdm_inner)
-    li_outer = [value - sign * inset for value, sign in zip(outer, (-1, -1, 1, 1))]
-    li_inner = [value + sign * inset for value, sign in zip((x0, y0, x1, y1), (-1, -1, 1, 1))]
-    ring_polygon(cell, "li1", li_outer, li_inner)
-    ring_polygon(cell, "met1", li_outer, li_inner)
-
-    # cuts along each side, clear of the corners
-    for index, side in enumerate(sides):
-        sx0, sy0, sx1, sy1 = side
-        horizontal = index < 2
-        if horizontal:
-            sx0, sx1 = x0, x1
-        cuts_on_side(cell, "licon1", sx0, sy0, sx1, sy1, LICON, LICON_SPACE, horizontal)
-        cuts_on_side(cell, "mcon", sx0, sy0, sx1, sy1, MCON, MCON_SPACE, horizontal)
-    return (li_outer[0], y0, li_inner[0], y1)
-
-
-def cuts_on_side(cell, name, x0, y0, x1, y1, size, space, horizontal):
-    if horizontal:
-        bottom = snap((y0 + y1 - size) / 2)
-        for left in cut_positions(x0, x1, size, space, space):
-            rect(cell, name, left, bottom, left + size, bottom + size)
-    else:
-        left = snap((x0 + x1 - size) / 2)
-        for bottom in cut_positions(y0, y1, size, space, space):
-            rect(cell, name, left, bottom, left + size, bottom + size)
-
-
-def ring_polygon(cell, name, outer, inner):
-    layer, datatype = LAYERS[name]
-    outer_box = gdstk.rectangle((snap(outer[0]), snap(outer[1])), (snap(outer[2]), snap(outer[3])))
-    inner_box = gdstk.rectangle((snap(inner[0]), snap(inner[1])), (snap(inner[2]), snap(inner[3])))
-    for shape in gdstk.boolean(outer_box, inner_box, "not", layer=layer, datatype=datatype):
-        cell.add(shape)
-
-
 def draw(sizing):
     w = float(sizing["iref"]["w"])
     l = float(sizing["iref"]["l"])
@@ -146,7 +90,8 @@ def draw(sizing):
         urpm[2] + RING_CLEARANCE,
         urpm[3] + RING_CLEARANCE,
     )
-    tap_metal = ring(cell, *inner)
+    outer = rings.tap_ring(cell, "p", *inner)
+    tap_metal = (outer[0], inner[1], inner[0], inner[3])
 
     pin(cell, "met1", "top", *upper)
     pin(cell, "met1", "bot", *lower)
