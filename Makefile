@@ -3,9 +3,11 @@ PYTHON = $(VENV)/bin/python
 CONFIG = signoff/bdfvf.toml
 DESIGN = designs/core.toml
 
-.PHONY: all build netlists layouts gate test signoff clean
+TABLES = build/tables/pfet_tt_27.npz
 
-all: build gate
+.PHONY: all build netlists layouts tables fit gate check test signoff clean
+
+all: build gate check
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -13,13 +15,24 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-build: netlists layouts
+build: netlists layouts tables
 
 netlists: $(VENV)/installed
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) netlist
 
 layouts: $(VENV)/installed
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) layout
+
+tables: $(TABLES)
+
+$(TABLES): $(VENV)/installed blubuffersizer/tables.py blubuffersizer/wells.py
+	$(PYTHON) -m blubuffersizer tables
+
+fit: $(TABLES)
+	$(PYTHON) -m blubuffersizer fit
+
+check: $(TABLES)
+	$(PYTHON) -m blubuffersizer --design $(DESIGN) check
 
 gate: $(VENV)/installed
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) gate

@@ -1,7 +1,8 @@
 import argparse
 import sys
+from pathlib import Path
 
-from . import design
+from . import ROOT, design
 
 
 def command_netlist(args):
@@ -28,9 +29,54 @@ def command_gate(args):
     return 0 if verdict or not args.strict else 1
 
 
+def command_tables(args):
+    from . import tables
+
+    tables.build(args.folder, corners=args.corner or tables.CORNERS, temps=args.temp or tables.TEMPS, kit=args.kit)
+    return 0
+
+
+def command_fit(args):
+    import os
+
+    from . import level1
+
+    fits = level1.fit_all(args.folder)
+    chart = Path(args.chart)
+    report = Path(args.csv)
+    for path in (chart, report):
+        path.parent.mkdir(parents=True, exist_ok=True)
+
+    # outputs appear only once both are complete
+    staged_chart = chart.with_name(f".{chart.name}.part.png")
+    staged_report = report.with_name(f".{report.name}.part")
+    try:
+        level1.chart(args.folder, staged_chart, fits)
+        staged_report.write_text(level1.csv(fits))
+    except BaseException:
+        for path in (staged_chart, staged_report):
+            path.unlink(missing_ok=True)
+        raise
+    os.replace(staged_chart, chart)
+    os.replace(staged_report, report)
+    print(level1.report(fits))
+    print(f"wrote {chart} and {report}")
+    return 0
+
+
+def command_check(args):
+    from . import agreement
+
+    rows = agreement.run(args.design, folder=args.run_folder, table_folder=args.folder, kit=args.kit)
+    text, verdict = agreement.report(rows)
+    print(text)
+    return 0 if verdict else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blubuffersizer")
     parser.add_argument("--design", default=str(design.DEFAULT), help="sizing TOML file")
+    parser.add_argument("--kit", help="process kit under PDK_ROOT (default sky130A)")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist", help="write cells/*.spice from the sizing").set_defaults(run=command_netlist)
     layout = commands.add_parser("layout", help="draw build/gds/*.gds from the sizing")
@@ -40,6 +86,21 @@ def main(argv=None):
     check.add_argument("--folder", help="run folder (default build/gate)")
     check.add_argument("--strict", action="store_true", help="exit 1 when a gate fails")
     check.set_defaults(run=command_gate)
+    tables_folder = str(ROOT / "build" / "tables")
+    build = commands.add_parser("tables", help="build the device and junction tables from ngspice sweeps")
+    build.add_argument("--folder", default=tables_folder, help="table folder, replaced when every run succeeds")
+    build.add_argument("--corner", action="append", help="one corner (repeat for more; default tt, ss and ff)")
+    build.add_argument("--temp", action="append", type=float, help="one temperature in C (default -40, 27 and 125)")
+    build.set_defaults(run=command_tables)
+    fit = commands.add_parser("fit", help="fit eq. 1 to the tables and chart gmb/ID against VBS")
+    fit.add_argument("--folder", default=tables_folder, help="table folder")
+    fit.add_argument("--chart", default=str(ROOT / "build" / "fit" / "level1.png"), help="PNG chart")
+    fit.add_argument("--csv", default=str(ROOT / "build" / "fit" / "level1.csv"), help="fit parameters")
+    fit.set_defaults(run=command_fit)
+    agree = commands.add_parser("check", help="compare the tables with ngspice operating points of the core")
+    agree.add_argument("--folder", default=tables_folder, help="table folder")
+    agree.add_argument("--run-folder", help="run folder (default build/agreement)")
+    agree.set_defaults(run=command_check)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

@@ -32,11 +32,26 @@ class SpiceError(RuntimeError):
     pass
 
 
-def kit_library():
+# process kits the tool can simulate, by their folder under PDK_ROOT
+KITS = ("sky130A",)
+DEFAULT_KIT = "sky130A"
+
+
+def kit_root(kit=None):
+    kit = kit or DEFAULT_KIT
+    if kit not in KITS:
+        raise SpiceError(f"unknown kit {kit}; the tool knows {', '.join(KITS)}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise SpiceError(f"kit {kit} is missing under PDK_ROOT ({root})")
+    return path
+
+
+def kit_library(kit=None):
+    path = kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise SpiceError(f"kit model library {path} is missing")
     return path

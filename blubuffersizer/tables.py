@@ -1,0 +1,289 @@
+import os
+import shutil
+import tempfile
+import time
+import zipfile
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from . import ROOT, netlist, spice
+
+FOLDER = ROOT / "build" / "tables"
+CORNERS = ("tt", "ss", "ff")
+TEMPS = (-40, 27, 125)
+LENGTHS = (0.15, 0.2, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+W_REF = 10.0
+
+# source and drain junctions drawn as the kit's xschem symbols size them
+DIFFUSION = 0.29
+
+VGS_STEP = 0.025
+VDS_STEP = 0.05
+VBS_STEP = 0.05
+VGS = np.round(np.arange(0, 81) * VGS_STEP, 6)
+VDS = np.round(np.arange(1, 41) * VDS_STEP, 6)
+QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cbb", "ib")
+OPVARS = {"gm": "gm", "gmb": "gmbs", "gds": "gds", "cgg": "cgg", "cbb": "cbb"}
+
+
+class TableError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kind:
+    name: str
+    model: str
+    sign: int
+    vbs: tuple
+
+
+def vbs_grid(reverse, forward):
+    count = int(round((reverse + forward) / VBS_STEP)) + 1
+    return tuple(float(value) for value in np.round(-reverse + np.arange(count) * VBS_STEP, 6))
+
+
+# voltages are stored in the n-channel sense: a pfet's VSG, VSD and VSB, so
+# positive VBS is forward bias of the source junction for both kinds
+KINDS = {
+    "nfet": Kind("nfet", netlist.NFET, 1, vbs_grid(0.3, 0.3)),
+    "pfet": Kind("pfet", netlist.PFET, -1, vbs_grid(0.3, 0.9)),
+}
+
+
+def path_of(folder, kind, corner, temp):
+    return Path(folder) / f"{kind}_{corner}_{float(temp):g}.npz"
+
+
+def device_path(index, kind):
+    return f"@m.x{index}.m{KINDS[kind].model}"
+
+
+def deck(kind, corner, temp, lengths, kit=None):
+    spec = KINDS[kind]
+    sign = spec.sign
+    area = W_REF * DIFFUSION
+    perimeter = 2 * (W_REF + DIFFUSION)
+    lines = [
+        f"{kind} table at {corner}, {temp} C",
+        f'.lib "{spice.kit_library(kit)}" {corner}',
+        f".temp {temp}",
+        "vg g 0 0",
+        "vd d 0 0",
+        "vb b 0 0",
+    ]
+    for index, length in enumerate(lengths):
+        lines += [
+            f"vdrain{index} d d{index} 0",
+            f"vbulk{index} b b{index} 0",
+            f"x{index} d{index} g 0 b{index} {spec.model} w={W_REF:g} l={length:g}"
+            f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
+        ]
+    saves = []
+    for index in range(len(lengths)):
+        saves += [f"i(vdrain{index})", f"i(vbulk{index})"]
+        saves += [f"{device_path(index, kind)}[{name}]" for name in OPVARS.values()]
+    vgs_sweep = f"vg 0 {sign * VGS[-1]:g} {sign * VGS_STEP:g}"
+    vds_sweep = f"vd {sign * VDS[0]:g} {sign * VDS[-1]:g} {sign * VDS_STEP:g}"
+    lines += [".control", "set num_threads=1", "save " + " ".join(saves)]
+    for step, vbs in enumerate(spec.vbs):
+        lines += [
+            f"alter vb dc = {sign * vbs:g}",
+            f"dc {vgs_sweep} {vds_sweep}",
+            f"write vbs{step}.raw",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(kind, corner, temp, folder, lengths=LENGTHS, kit=None):
+    """One ngspice run of every length at one corner and temperature; arrays in the n-channel sense."""
+    spec = KINDS[kind]
+    folder = Path(folder)
+    spice.run(deck(kind, corner, temp, lengths, kit), folder, "table")
+    shape = (len(lengths), len(spec.vbs), len(VDS), len(VGS))
+    arrays = {name: np.empty(shape, dtype=np.float32) for name in QUANTITIES}
+    for step in range(len(spec.vbs)):
+        names = []
+        for index in range(len(lengths)):
+            names += [f"i(vdrain{index})", f"i(vbulk{index})"]
+            names += [f"{device_path(index, kind)}[{name}]" for name in OPVARS.values()]
+        traces = spice.read_raw(folder / f"vbs{step}.raw", names)
+        for index in range(len(lengths)):
+            found = {
+                "id": spec.sign * np.asarray(traces[f"i(vdrain{index})"]),
+                "ib": spec.sign * np.asarray(traces[f"i(vbulk{index})"]),
+            }
+            for name, opvar in OPVARS.items():
+                found[name] = np.asarray(traces[f"{device_path(index, kind)}[{opvar}]"])
+            for name, values in found.items():
+                if values.size != len(VDS) * len(VGS):
+                    raise TableError(f"{folder}: {values.size} sweep points, {len(VDS) * len(VGS)} expected")
+                # the gate sweep is the inner one
+                arrays[name][index, step] = values.reshape(len(VDS), len(VGS))
+    arrays.update(
+        kind=np.array(kind),
+        corner=np.array(corner),
+        temp=np.array(float(temp)),
+        lengths=np.array(lengths, dtype=float),
+        w_ref=np.array(W_REF),
+        vgs=VGS,
+        vds=VDS,
+        vbs=np.array(spec.vbs),
+    )
+    return arrays
+
+
+def jobs(corners, temps, kinds=tuple(KINDS)):
+    """Runs in the order that balances the pool: the long pfet runs first."""
+    found = [(kind, corner, temp) for kind in kinds for corner in corners for temp in temps]
+    return sorted(found, key=lambda job: -len(KINDS[job[0]].vbs))
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def build(folder=FOLDER, corners=CORNERS, temps=TEMPS, lengths=LENGTHS, kit=None, log=print, pool_size=None):
+    """Every table and junction table into folder, which is replaced only when every run succeeded."""
+    from . import wells
+
+    for corner in corners:
+        if corner not in CORNERS:
+            raise TableError(f"unknown corner {corner}; the tables hold {', '.join(CORNERS)}")
+    spice.kit_library(kit)
+    folder = Path(folder)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
+    runs = staging / "runs"
+    pool_size = pool_size or workers()
+    start = time.monotonic()
+
+    def device_job(kind, corner, temp):
+        name = path_of("", kind, corner, temp).stem
+        arrays = run(kind, corner, temp, runs / name, lengths, kit)
+        write(arrays, path_of(staging, kind, corner, temp))
+        return name
+
+    def well_job(corner, temp):
+        path = wells.table_path(staging, corner, temp)
+        wells.write(wells.run(corner, temp, runs / path.stem, kit), path)
+        return path.stem
+
+    tasks = [(device_job, job) for job in jobs(corners, temps)]
+    tasks += [(well_job, (corner, temp)) for corner in corners for temp in temps]
+    try:
+        with ThreadPoolExecutor(max_workers=pool_size) as pool:
+            futures = [pool.submit(function, *arguments) for function, arguments in tasks]
+            try:
+                for done, future in enumerate(as_completed(futures), 1):
+                    log(f"[{done}/{len(tasks)}] {future.result()} {time.monotonic() - start:6.1f} s")
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
+        shutil.rmtree(runs)
+    except BaseException:
+        # nothing of a failed build is left behind
+        shutil.rmtree(staging, ignore_errors=True)
+        raise
+    if folder.exists():
+        shutil.rmtree(folder)
+    staging.rename(folder)
+    seconds = time.monotonic() - start
+    log(f"built {len(tasks)} tables in {seconds:.1f} s on {pool_size} workers")
+    return seconds
+
+
+def write(arrays, path):
+    np.savez(path, **arrays)
+
+
+def load(kind, corner, temp, folder=FOLDER):
+    path = path_of(folder, kind, corner, temp)
+    if kind not in KINDS:
+        raise TableError(f"unknown device kind {kind}")
+    if not path.is_file():
+        raise TableError(f"{path} is missing; build the tables with 'python -m blubuffersizer tables'")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            arrays = {name: data[name] for name in data.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise TableError(f"{path}: unreadable table ({error})") from error
+    return Table(path, arrays)
+
+
+class Table:
+    """Device table of one kind at one corner and temperature."""
+
+    def __init__(self, path, arrays):
+        self.path = path
+        needed = ("kind", "lengths", "w_ref", "vgs", "vds", "vbs", *QUANTITIES)
+        missing = [name for name in needed if name not in arrays]
+        if missing:
+            raise TableError(f"{path}: no {', '.join(missing)} in the table")
+        self.kind = str(arrays["kind"])
+        if self.kind not in KINDS:
+            raise TableError(f"{path}: unknown device kind {self.kind}")
+        self.sign = KINDS[self.kind].sign
+        self.lengths = [float(value) for value in arrays["lengths"]]
+        self.w_ref = float(arrays["w_ref"])
+        self.axes = (arrays["vbs"], arrays["vds"], arrays["vgs"])
+        shape = (len(self.lengths), *(len(axis) for axis in self.axes))
+        self.values = {}
+        for name in QUANTITIES:
+            values = arrays[name]
+            if values.shape != shape:
+                raise TableError(f"{path}: {name} has shape {values.shape}, {shape} expected")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{path}: {name} holds values that are not finite")
+            self.values[name] = values
+        self._interpolators = {}
+
+    def sense(self, vgs, vds, vbs):
+        """Terminal voltages as ngspice gives them, in the table's n-channel sense."""
+        return self.sign * vgs, self.sign * vds, self.sign * vbs
+
+    def index_of(self, l):
+        for index, length in enumerate(self.lengths):
+            if abs(length - l) < 1e-6:
+                return index
+        raise TableError(
+            f"L = {l:g} um is not in the {self.kind} table ({', '.join(f'{x:g}' for x in self.lengths)})"
+        )
+
+    def interpolator(self, index, name):
+        key = (index, name)
+        if key not in self._interpolators:
+            values = self.values[name][index].astype(float)
+            # currents and conductances spread over decades in weak inversion
+            logarithmic = bool(np.all(values > 0))
+            grid = np.log(values) if logarithmic else values
+            function = RegularGridInterpolator(self.axes, grid, bounds_error=True)
+            self._interpolators[key] = (function, logarithmic)
+        return self._interpolators[key]
+
+    def at(self, l, w, vgs, vds, vbs):
+        """ID, gm, gmb, gds, cgg, cbb and bulk current of a device of total width w, as magnitudes."""
+        index = self.index_of(l)
+        if w <= 0:
+            raise TableError(f"width {w:g} um is not positive")
+        point = self.sense(vgs, vds, vbs)[::-1]
+        for value, axis, name in zip(point, self.axes, ("VBS", "VDS", "VGS")):
+            low, high = float(axis[0]), float(axis[-1])
+            if not low - 1e-9 <= value <= high + 1e-9:
+                raise TableError(
+                    f"{name} = {value:g} V ({self.kind} sense) is outside the table, {low:g} V to {high:g} V"
+                )
+        clipped = tuple(min(max(value, float(axis[0])), float(axis[-1])) for value, axis in zip(point, self.axes))
+        result = {}
+        for name in QUANTITIES:
+            function, logarithmic = self.interpolator(index, name)
+            value = float(function(clipped))
+            result[name] = float(np.exp(value) if logarithmic else value) * w / self.w_ref
+        return result
