@@ -112,7 +112,7 @@ def core_rows(sizing, op, table_for):
             volts = [0.0 if node(cell, net) is None else op[node(cell, net)] for net in nets]
             drain, gate, source, bulk = volts
             vgs, vds, vbs = gate - source, drain - source, bulk - source
-            predicted = table.at(device.l, device.width, vgs, vds, vbs)
+            predicted = table.at(device.l, device.w, vgs, vds, vbs, device.fingers)
             simulated = {"id": abs(op[f"{finger(cell, name)}[id]"])}
             simulated.update({figure: op[f"{finger(cell, name)}[{opvar}]"] for figure, opvar in OPVARS.items()})
             for figure in FIGURES:
@@ -156,7 +156,7 @@ def bulk_rows(sizing, op, table, folder, kit=None):
         simulated = {"id": abs(traces["i(vdrain)"][0])}
         for figure, opvar in OPVARS.items():
             simulated[figure] = sum(traces[name][0] for name in opvars if name.endswith(f"[{opvar}]"))
-        predicted = table.at(device.l, device.width, vgs, vds, vbs)
+        predicted = table.at(device.l, device.w, vgs, vds, vbs, device.fingers)
         for figure in FIGURES:
             rows.append(Row(f"bulk {vbs:+.1f} V", "mp1", figure, vgs, vds, vbs, simulated[figure], predicted[figure]))
     return rows

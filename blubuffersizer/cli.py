@@ -24,7 +24,7 @@ def command_layout(args):
 def command_gate(args):
     from . import gate
 
-    text, verdict = gate.report(gate.run(args.design, folder=args.folder))
+    text, verdict = gate.report(gate.run(args.design, folder=args.folder, kit=args.kit))
     print(text)
     return 0 if verdict or not args.strict else 1
 
@@ -60,8 +60,18 @@ def command_fit(args):
     os.replace(staged_chart, chart)
     os.replace(staged_report, report)
     print(level1.report(fits))
+    print(wells_report(args))
     print(f"wrote {chart} and {report}")
     return 0
+
+
+def wells_report(args):
+    from . import wells
+    from .layout import cells
+
+    # the two wells of the pair are drawn alike; the first is MP1's
+    area, perimeter = wells.drawn(cells.builder("bdfvf_pair")(design.load(args.design)).top_level()[0])[0]
+    return wells.report(args.folder, area, perimeter)
 
 
 def command_check(args):

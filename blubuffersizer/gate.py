@@ -46,9 +46,9 @@ def currents():
     return [start + index * step for index in range(count)]
 
 
-def matching_constants(path=None):
+def matching_constants(path=None, kit=None):
     """Threshold matching constants of the kit, V um, keyed by model name."""
-    path = Path(path) if path else spice.kit_library().parent / "continuous" / "models_global.spice"
+    path = Path(path) if path else spice.kit_library(kit).parent / "continuous" / "models_global.spice"
     try:
         text = path.read_text()
     except OSError as error:
@@ -74,7 +74,7 @@ def finger_paths(sizing):
     return paths
 
 
-def deck(sizing, condition, cells_folder):
+def deck(sizing, condition, cells_folder, kit=None):
     paths = finger_paths(sizing)
     mn5 = paths["mn5"][0]
     mn5c = paths["mn5c"][0]
@@ -82,7 +82,7 @@ def deck(sizing, condition, cells_folder):
     sweep = f"dc iout {start} {stop + step / 10} {step}"
     lines = [
         f"core sizing gate at {condition.name}",
-        f'.lib "{spice.kit_library()}" {condition.corner}',
+        f'.lib "{spice.kit_library(kit)}" {condition.corner}',
         f'.include "{Path(cells_folder) / "bdfvf_pair.spice"}"',
         f'.include "{Path(cells_folder) / "bdfvf_mirror.spice"}"',
         f".temp {condition.temp}",
@@ -159,14 +159,14 @@ def passes(value, figure):
     return value >= limit if sense == "min" else value <= limit
 
 
-def run_condition(sizing, sizing_path, condition, folder, constants, cells_folder=None):
+def run_condition(sizing, sizing_path, condition, folder, constants, cells_folder=None, kit=None):
     where = Path(folder) / condition.name
     if cells_folder is None:
         netlist.write_all(sizing_path, where / "cells")
         cells = where / "cells"
     else:
         cells = Path(cells_folder)
-    spice.run(deck(sizing, condition, cells), where, "gate")
+    spice.run(deck(sizing, condition, cells, kit), where, "gate")
     base = spice.read_raw(where / "base.raw", ["out", "in", "g", "y", "a", "b", "vdsat5", "vdsat5c"])
     shifted = {
         name: spice.read_raw(where / f"shift_{name}.raw", ["out"])["out"] for name in sizing["devices"]
@@ -178,16 +178,16 @@ def run_condition(sizing, sizing_path, condition, folder, constants, cells_folde
     return evaluate(base, shifted, sizing, constants)
 
 
-def run(sizing_path=design.DEFAULT, folder=None, conditions=CONDITIONS, cells_folder=None):
+def run(sizing_path=design.DEFAULT, folder=None, conditions=CONDITIONS, cells_folder=None, kit=None):
     sizing = design.load(sizing_path)
     folder = Path(folder or ROOT / "build" / "gate")
-    constants = matching_constants()
+    constants = matching_constants(kit=kit)
 
     # one ngspice process, in its own folder, for each condition
     with ThreadPoolExecutor(max_workers=len(conditions)) as pool:
         jobs = {
             condition.name: pool.submit(
-                run_condition, sizing, sizing_path, condition, folder, constants, cells_folder
+                run_condition, sizing, sizing_path, condition, folder, constants, cells_folder, kit
             )
             for condition in conditions
         }

@@ -18,6 +18,10 @@ TEMPS = (-40, 27, 125)
 LENGTHS = (0.15, 0.2, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 W_REF = 10.0
 
+# finger widths that scale from W_REF; narrower fingers fall into other
+# model bins and move the threshold by their narrow-width terms
+W_BAND = (7.0, 15.0)
+
 # source and drain junctions drawn as the kit's xschem symbols size them
 DIFFUSION = 0.29
 
@@ -268,11 +272,14 @@ class Table:
             self._interpolators[key] = (function, logarithmic)
         return self._interpolators[key]
 
-    def at(self, l, w, vgs, vds, vbs):
-        """ID, gm, gmb, gds, cgg, cbb and bulk current of a device of total width w, as magnitudes."""
+    def at(self, l, w, vgs, vds, vbs, fingers=1):
+        """ID, gm, gmb, gds, cgg, cbb and bulk current of fingers of width w, as magnitudes."""
         index = self.index_of(l)
-        if w <= 0:
-            raise TableError(f"width {w:g} um is not positive")
+        low, high = W_BAND
+        if not low - 1e-9 <= w <= high + 1e-9:
+            raise TableError(f"finger width {w:g} um is outside {low:g} um to {high:g} um, where the table scales")
+        if fingers < 1 or int(fingers) != fingers:
+            raise TableError(f"{fingers} fingers is not a positive whole number")
         point = self.sense(vgs, vds, vbs)[::-1]
         for value, axis, name in zip(point, self.axes, ("VBS", "VDS", "VGS")):
             low, high = float(axis[0]), float(axis[-1])
@@ -285,5 +292,5 @@ class Table:
         for name in QUANTITIES:
             function, logarithmic = self.interpolator(index, name)
             value = float(function(clipped))
-            result[name] = float(np.exp(value) if logarithmic else value) * w / self.w_ref
+            result[name] = float(np.exp(value) if logarithmic else value) * w * fingers / self.w_ref
         return result

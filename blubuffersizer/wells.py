@@ -195,3 +195,21 @@ def drawn(cell):
     flat.flatten()
     shapes = flat.get_polygons(layer=layer, datatype=datatype)
     return [(polygon.area(), outline(polygon)) for polygon in gdstk.boolean(shapes, [], "or")]
+
+
+def report(folder, area_um2, perimeter_um, corners=CORNERS, temps=TEMPS, voltages=(1.1, 1.5)):
+    """Per-unit figures at the highest voltage and the prediction for one drawn well."""
+    head = f"{'corner':<6} {'temp':>5} {'V':>5} {'A/um2':>10} {'A/um':>10} {'F/um2':>10} {'F/um':>10} {'well A':>10} {'well F':>10}"
+    lines = [f"n-well of {area_um2:.1f} um2 and {perimeter_um:.1f} um against the substrate, {MODEL}", head]
+    for corner in corners:
+        for temp in temps:
+            junction = load(folder, corner, temp)
+            for voltage in voltages:
+                area_current, area_capacitance = junction.at(1.0, 0.0, voltage)
+                edge_current, edge_capacitance = junction.at(0.0, 1.0, voltage)
+                current, capacitance = junction.at(area_um2, perimeter_um, voltage)
+                lines.append(
+                    f"{corner:<6} {temp:5g} {voltage:5.2f} {area_current:10.3e} {edge_current:10.3e}"
+                    f" {area_capacitance:10.3e} {edge_capacitance:10.3e} {current:10.3e} {capacitance:10.3e}"
+                )
+    return "\n".join(lines)

@@ -33,8 +33,8 @@ Plan review
    * - O2
      - The agreement test cannot see a flipped VBS sign at the sized point, where VBS of MP1 is near zero.
      - high
-     - The agreement test will also hold MP1 at VBS = +/-0.1 V and +/-0.2 V.
-     - not built yet (``unbuilt:tool:agreement``, ``unbuilt:fault:vbs_sign_flip``)
+     - The agreement check also holds the drawn MP1 at its VGS and VDS in the core with VBS = +/-0.1 V and +/-0.2 V.
+     - ``python -m blubuffersizer check``, ``tests/test_agreement.py``; fault ``vbs_sign_flip`` in ``signoff run``
    * - O4
      - A bias that feeds MP3 from a mirror can only source the mirrored current, far below the 10 uA load.
      - high
@@ -58,8 +58,8 @@ Plan review
    * - O5
      - The DTMOS neighbour sits at VBS near -0.8 V, outside the tables, and its well junction feeds the input.
      - medium
-     - Tables extend to 0.9 V of forward bias for pfet_01v8, and the comparison reports input current.
-     - not built yet (``unbuilt:tool:lookup_tables``, ``unbuilt:neighbours:comparison``)
+     - Tables extend to 0.9 V of forward bias for pfet_01v8 and store the bulk terminal current, and the comparison reports input current.
+     - ``tests/test_tables.py`` (table edges); the comparison is not built yet (``unbuilt:neighbours:comparison``)
    * - B4
      - The runs of every row do not fit 60 minutes on two cores.
      - medium

@@ -30,8 +30,8 @@ def test_axes_cover_the_supply_and_the_forward_range(pfet, nfet):
 
 def test_grid_point_returns_the_stored_value_scaled_by_width(nfet):
     stored = grid_value(nfet, "id", 1.0, 0.6, 0.5, -0.1)
-    found = nfet.at(1.0, 3 * tables.W_REF, 0.6, 0.5, -0.1)
-    assert found["id"] == pytest.approx(3 * stored, rel=1e-5)
+    found = nfet.at(1.0, 12.0, 0.6, 0.5, -0.1, fingers=3)
+    assert found["id"] == pytest.approx(3 * 1.2 * stored, rel=1e-5)
 
 
 def test_pfet_is_queried_with_its_own_signs(pfet):
@@ -63,11 +63,45 @@ def test_just_past_each_table_edge(pfet, nfet, kind, inside, outside):
         table.at(1.0, 10.0, *outside)
 
 
-def test_length_off_the_list_and_bad_width_fail(nfet):
+def test_length_off_the_list_fails(nfet):
     with pytest.raises(tables.TableError, match="not in the nfet table"):
         nfet.at(1.1, 10.0, 0.6, 0.6, 0.0)
-    with pytest.raises(tables.TableError, match="not positive"):
-        nfet.at(1.0, 0.0, 0.6, 0.6, 0.0)
+
+
+@pytest.mark.parametrize("inside, outside", [(7.0, 6.99), (15.0, 15.01)])
+def test_just_past_each_width_edge(nfet, inside, outside):
+    nfet.at(1.0, inside, 0.6, 0.6, 0.0)
+    with pytest.raises(tables.TableError, match="finger width"):
+        nfet.at(1.0, outside, 0.6, 0.6, 0.0)
+
+
+@pytest.mark.parametrize("fingers", [0, 1.5])
+def test_finger_count_must_be_whole(nfet, fingers):
+    with pytest.raises(tables.TableError, match="fingers"):
+        nfet.at(1.0, 10.0, 0.6, 0.6, 0.0, fingers=fingers)
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_width_scaling_at_the_band_edges(tt_tables, tmp_path, kind):
+    table = tables.load(kind, "tt", 27, tt_tables)
+    spec = tables.KINDS[kind]
+    cases = [(w, vgs) for w in tables.W_BAND for vgs in (0.5, 0.9)]
+    lines = [f"{kind} width scaling", f'.lib "{spice.kit_library()}" tt', ".temp 27", f"vd d 0 {spec.sign * 0.9}"]
+    for index, (w, vgs) in enumerate(cases):
+        junction = f"ad={w * 0.29:g} as={w * 0.29:g} pd={2 * (w + 0.29):g} ps={2 * (w + 0.29):g}"
+        lines += [
+            f"vg{index} g{index} 0 {spec.sign * vgs}",
+            f"vsense{index} d d{index} 0",
+            f"x{index} d{index} g{index} 0 0 {spec.model} w={w:g} l=1 {junction}",
+        ]
+    lines += [".control", "op"]
+    lines += [f'echo "current{index} = $&i(vsense{index})"' for index in range(len(cases))]
+    lines += [".endc", ".end", ""]
+    text = spice.run("\n".join(lines), tmp_path, "widths")
+    for index, (w, vgs) in enumerate(cases):
+        simulated = abs(float(next(line.split("=")[1] for line in text.splitlines() if line.startswith(f"current{index} ="))))
+        predicted = table.at(1.0, w, spec.sign * vgs, spec.sign * 0.9, 0.0)["id"]
+        assert predicted == pytest.approx(simulated, rel=0.10), (w, vgs)
 
 
 def operating_current(kind, vgs, tmp_path, name):

@@ -8,7 +8,7 @@ On a fresh machine, from a clone of this repository:
 
 | command | what it does |
 |---|---|
-| `make` | builds the virtual environment, writes `cells/*.spice` and `build/gds/*.gds` from the built-in sizing `designs/core.toml`, and runs the core sizing gate on it |
+| `make` | builds the virtual environment, writes `cells/*.spice` and `build/gds/*.gds` from the built-in sizing `designs/core.toml`, builds the device and junction tables, and runs the core sizing gate and the agreement check on it |
 | `make test` | runs the tests of the project's own code |
 
 `make signoff` builds everything and runs `signoff run signoff/bdfvf.toml`. `bash .ci/run` does what CI does.
@@ -20,12 +20,15 @@ The tool itself is `python -m blubuffersizer COMMAND` with these commands:
 | `netlist` | writes the schematic of every cell to `cells/` |
 | `layout [CELL ...]` | draws the cells into `build/gds/` |
 | `gate` | sweeps the core alone at ss, -40 C, Vin = 1.1 V and at ff, 125 C, Vin = 1.5 V and judges the sizing gates |
+| `tables` | builds the device tables of pfet_01v8 and nfet_01v8 and the n-well junction tables into `build/tables/` (about a minute on 8 cores) |
+| `fit` | fits eq. 1 of the paper to the tables, charts gmb/ID against VBS and predicts the junction of the drawn n-well |
+| `check` | compares ID, gm and gmb from the tables with ngspice operating points of the core and of MP1 with its bulk moved; ends in `AGREEMENT PASS` or `AGREEMENT FAIL` |
 
-Each takes `--design FILE` to read another sizing.
+Each takes `--design FILE` to read another sizing, and the simulating commands take `--kit NAME` for the kit under `$PDK_ROOT` (only sky130A is known).
 
 ## Requirements
 
-The project needs Python 3.11 or newer with numpy, scipy, spicelib, gdstk and pytest, which `make` installs from PyPI into `build/venv`. It runs ngspice 45, Magic, Netgen and KLayout as installed on the machine, with the sky130A kit under `$PDK_ROOT`.
+The project needs Python 3.11 or newer with numpy, scipy, spicelib, gdstk, matplotlib and pytest, which `make` installs from PyPI into `build/venv`. It runs ngspice 45, Magic, Netgen and KLayout as installed on the machine, with the sky130A kit under `$PDK_ROOT`.
 
 Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, a row each with its reason.
 
@@ -33,9 +36,9 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 
 | path | contents |
 |---|---|
-| `blubuffersizer/` | the tool: `spice` (ngspice runs), `gate` (core sizing gate), `netlist`, `design`, `layout/` (gdstk primitives and cells) |
+| `blubuffersizer/` | the tool: `spice` (ngspice runs), `tables`, `wells` and `level1` (device and junction tables, eq. 1 fit), `agreement`, `gate` (core sizing gate), `netlist`, `design`, `layout/` (gdstk primitives and cells) |
 | `designs/` | sizings, one TOML file each |
 | `cells/` | schematics written by `netlist` from `designs/core.toml` |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
-| `doc/` | the design document and the review table |
+| `doc/` | the design document, the tables and their fit, and the review table |
 | `tests/` | tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
