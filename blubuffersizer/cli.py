@@ -42,6 +42,7 @@ def command_fit(args):
     from . import level1
 
     fits = level1.fit_all(args.folder)
+    junction = wells_report(args)
     chart = Path(args.chart)
     report = Path(args.csv)
     for path in (chart, report):
@@ -60,7 +61,7 @@ def command_fit(args):
     os.replace(staged_chart, chart)
     os.replace(staged_report, report)
     print(level1.report(fits))
-    print(wells_report(args))
+    print(junction)
     print(f"wrote {chart} and {report}")
     return 0
 

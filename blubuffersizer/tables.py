@@ -219,7 +219,11 @@ def load(kind, corner, temp, folder=FOLDER):
             arrays = {name: data[name] for name in data.files}
     except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
         raise TableError(f"{path}: unreadable table ({error})") from error
-    return Table(path, arrays)
+    table = Table(path, arrays)
+    held = (table.kind, str(arrays.get("corner", "")), float(arrays.get("temp", np.nan)))
+    if held != (kind, corner, float(temp)):
+        raise TableError(f"{path}: holds {held[0]} at {held[1]}, {held[2]:g} C, not {kind} at {corner}, {float(temp):g} C")
+    return table
 
 
 class Table:

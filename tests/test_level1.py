@@ -68,3 +68,14 @@ def test_fit_command_writes_nothing_without_tables(tmp_path, capsys):
     assert cli.main(arguments) == 2
     assert "missing" in capsys.readouterr().err
     assert not (tmp_path / "out").exists() or list((tmp_path / "out").iterdir()) == []
+
+
+def test_fit_command_writes_nothing_without_junction_tables(tt_tables, tmp_path, monkeypatch, capsys):
+    fits = [level1.fit_table(tables.load(kind, "tt", 27, tt_tables), 1.0, "tt", 27) for kind in tables.KINDS]
+    monkeypatch.setattr(level1, "fit_all", lambda folder: fits)
+    chart, report = tmp_path / "out" / "level1.png", tmp_path / "out" / "level1.csv"
+    arguments = ["fit", "--folder", str(tmp_path / "none"), "--chart", str(chart), "--csv", str(report)]
+    assert cli.main(arguments) == 2
+    assert "junction table is missing" in capsys.readouterr().err
+    assert not chart.exists() and not report.exists()
+

@@ -156,6 +156,12 @@ def test_garbled_table_fails(tmp_path):
         tables.load("nfet", "tt", 27, tmp_path)
 
 
+def test_table_under_another_name_fails(tt_tables, tmp_path):
+    target = tables.path_of(tmp_path, "pfet", "ss", 27)
+    target.write_bytes(tables.path_of(tt_tables, "pfet", "tt", 27).read_bytes())
+    with pytest.raises(tables.TableError, match="holds pfet at tt"):
+        tables.load("pfet", "ss", 27, tmp_path)
+
 def test_table_missing_a_quantity_fails(tt_tables, tmp_path):
     with np.load(tables.path_of(tt_tables, "nfet", "tt", 27)) as data:
         arrays = {name: data[name] for name in data.files if name != "gmb"}
