@@ -208,17 +208,25 @@ def write(arrays, path):
     np.savez(path, **arrays)
 
 
+def read_arrays(path, error, noun="table"):
+    """Every array of an npz file, or error naming the file."""
+    try:
+        data = np.load(path, allow_pickle=False)
+        if not isinstance(data, np.lib.npyio.NpzFile):
+            raise ValueError("not an npz archive")
+        with data:
+            return {name: data[name] for name in data.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as problem:
+        raise error(f"{path}: unreadable {noun} ({problem})") from problem
+
+
 def load(kind, corner, temp, folder=FOLDER):
     path = path_of(folder, kind, corner, temp)
     if kind not in KINDS:
         raise TableError(f"unknown device kind {kind}")
     if not path.is_file():
         raise TableError(f"{path} is missing; build the tables with 'python -m blubuffersizer tables'")
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            arrays = {name: data[name] for name in data.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-        raise TableError(f"{path}: unreadable table ({error})") from error
+    arrays = read_arrays(path, TableError)
     table = Table(path, arrays)
     held = (table.kind, str(arrays.get("corner", "")), float(arrays.get("temp", np.nan)))
     if held != (kind, corner, float(temp)):

@@ -1,5 +1,4 @@
 import math
-import zipfile
 from collections import Counter
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 
 from . import spice
 from .layout.layers import LAYERS
+from .tables import read_arrays
 
 # n-well to substrate junction of the kit, anode on the substrate and cathode on the well
 MODEL = "sky130_fd_pr__model__parasitic__diode_pd2nw"
@@ -119,12 +119,7 @@ def load(folder, corner, temp):
     path = table_path(folder, corner, temp)
     if not path.is_file():
         raise WellError(f"{path}: junction table is missing")
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            arrays = {key: data[key] for key in data.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-        raise WellError(f"{path}: unreadable junction table ({error})") from error
-    junction = Junction(arrays, path)
+    junction = Junction(read_arrays(path, WellError, "junction table"), path)
     if (junction.corner, junction.temp) != (corner, float(temp)):
         raise WellError(f"{path}: holds {junction.corner} {junction.temp:g} C, not {corner} {temp:g} C")
     return junction

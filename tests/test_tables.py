@@ -162,6 +162,13 @@ def test_table_under_another_name_fails(tt_tables, tmp_path):
     with pytest.raises(tables.TableError, match="holds pfet at tt"):
         tables.load("pfet", "ss", 27, tmp_path)
 
+def test_plain_array_under_a_table_name_fails(tmp_path):
+    with open(tables.path_of(tmp_path, "nfet", "tt", 27), "wb") as handle:
+        np.save(handle, np.zeros(3))
+    with pytest.raises(tables.TableError, match="not an npz archive"):
+        tables.load("nfet", "tt", 27, tmp_path)
+
+
 def test_table_missing_a_quantity_fails(tt_tables, tmp_path):
     with np.load(tables.path_of(tt_tables, "nfet", "tt", 27)) as data:
         arrays = {name: data[name] for name in data.files if name != "gmb"}
