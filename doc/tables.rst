@@ -32,7 +32,7 @@ Each table holds one device type at one corner (tt, ss, ff from the kit's ``.lib
 
 Every point stores ID, gm, gmb, gds, cgg, cbb and the bulk terminal current of one 10 um finger. ID and the bulk current are read from 0 V sources in series with the drain and the bulk, and the rest are the model's operating-point values. The source and drain junctions are 0.29 um long, as the kit's xschem symbols size them, so the bulk current includes a forward-biased source junction. The pfet table reaches 0.9 V of forward bias for the DTMOS neighbour.
 
-A query must name a tabled L and a finger width from 7 um to 15 um. Results scale with the finger width and the number of fingers. Narrower fingers fall into other model bins, where the threshold moves with width. A 1 um pfet finger at L = 0.5 um and VSG = 0.5 V drew 90% less than the scaled table predicted, and a 2 um nfet finger 28% more. Inside the band the scaled table stays within 10% of ngspice at L = 1 um and VGS of 0.5 V and 0.9 V, which ``test_width_scaling_at_the_band_edges`` checks at both edges. Between grid points the table is interpolated linearly, in the logarithm for every quantity that is positive over the whole table, because ID, gm and gmb spread over decades in weak inversion. A point outside the axes raises an error and is never extrapolated.
+A query must name a tabled L and a finger width from 7 um to 15 um. Results scale with the finger width and the number of fingers. The kit bins both models in width, and the widest bin starts at 7 um. Narrower fingers fall into other bins, where the threshold moves with width: at L = 1 um and VSG = 0.5 V, ngspice gives a 1 um pfet finger about twelve times the current that the 10 um table scaled to 1 um predicts (``test_narrow_pfet_fingers_leave_the_scaling``). Inside the band the scaled table stays within 10% of ngspice at L = 1 um and VGS of 0.5 V and 0.9 V, which ``test_width_scaling_at_the_band_edges`` checks at both edges. Between grid points the table is interpolated linearly, in the logarithm for every quantity that is positive over the whole table, because ID, gm and gmb spread over decades in weak inversion. A point outside the axes raises an error and is never extrapolated.
 
 One gm of each type is compared with the finite difference of ID from two ngspice operating points 10 mV apart (``test_gm_against_two_operating_points``, 10/0.25 at 0.9 V of gate and drain, within 2%).
 

@@ -81,12 +81,10 @@ def test_finger_count_must_be_whole(nfet, fingers):
         nfet.at(1.0, 10.0, 0.6, 0.6, 0.0, fingers=fingers)
 
 
-@pytest.mark.parametrize("kind", ["nfet", "pfet"])
-def test_width_scaling_at_the_band_edges(tt_tables, tmp_path, kind):
-    table = tables.load(kind, "tt", 27, tt_tables)
+def finger_currents(kind, cases, tmp_path, name):
+    """Drain current of one finger per (w, |VGS|) case at |VDS| = 0.9 V and L = 1 um, from ngspice."""
     spec = tables.KINDS[kind]
-    cases = [(w, vgs) for w in tables.W_BAND for vgs in (0.5, 0.9)]
-    lines = [f"{kind} width scaling", f'.lib "{spice.kit_library()}" tt', ".temp 27", f"vd d 0 {spec.sign * 0.9}"]
+    lines = [f"{kind} {name}", f'.lib "{spice.kit_library()}" tt', ".temp 27", f"vd d 0 {spec.sign * 0.9}"]
     for index, (w, vgs) in enumerate(cases):
         junction = f"ad={w * 0.29:g} as={w * 0.29:g} pd={2 * (w + 0.29):g} ps={2 * (w + 0.29):g}"
         lines += [
@@ -97,10 +95,35 @@ def test_width_scaling_at_the_band_edges(tt_tables, tmp_path, kind):
     lines += [".control", "op"]
     lines += [f'echo "current{index} = $&i(vsense{index})"' for index in range(len(cases))]
     lines += [".endc", ".end", ""]
-    text = spice.run("\n".join(lines), tmp_path, "widths")
-    for index, (w, vgs) in enumerate(cases):
-        simulated = abs(float(next(line.split("=")[1] for line in text.splitlines() if line.startswith(f"current{index} ="))))
-        predicted = table.at(1.0, w, spec.sign * vgs, spec.sign * 0.9, 0.0)["id"]
+    text = spice.run("\n".join(lines), tmp_path, name)
+    found = []
+    for index in range(len(cases)):
+        values = [line.split("=")[1] for line in text.splitlines() if line.startswith(f"current{index} =")]
+        assert len(values) == 1, text
+        found.append(abs(float(values[0])))
+    return found
+
+
+def test_narrow_pfet_fingers_leave_the_scaling(tt_tables, tmp_path):
+    kind = "pfet"
+    table = tables.load(kind, "tt", 27, tt_tables)
+    sign = tables.KINDS[kind].sign
+    cases = [(1.0, 0.5), (2.0, 0.5)]
+    errors = []
+    for (w, vgs), simulated in zip(cases, finger_currents(kind, cases, tmp_path, "narrow")):
+        scaled = table.at(1.0, tables.W_REF, sign * vgs, sign * 0.9, 0.0)["id"] * w / tables.W_REF
+        errors.append(scaled / simulated - 1)
+    print(", ".join(f"{w:g} um {error:+.1%}" for (w, _), error in zip(cases, errors)))
+    assert min(errors) < -0.5
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_width_scaling_at_the_band_edges(tt_tables, tmp_path, kind):
+    table = tables.load(kind, "tt", 27, tt_tables)
+    sign = tables.KINDS[kind].sign
+    cases = [(w, vgs) for w in tables.W_BAND for vgs in (0.5, 0.9)]
+    for (w, vgs), simulated in zip(cases, finger_currents(kind, cases, tmp_path, "widths")):
+        predicted = table.at(1.0, w, sign * vgs, sign * 0.9, 0.0)["id"]
         assert predicted == pytest.approx(simulated, rel=0.10), (w, vgs)
 
 
