@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, design, netlist, spice, tables
+from . import ROOT, design, gate, netlist, spice, tables
 
 TOLERANCE = 0.20
 FIGURES = ("id", "gm", "gmb")
@@ -13,10 +13,10 @@ VIN = 1.3
 CURRENT = 2e-6
 BULK_STEPS = (-0.2, -0.1, 0.1, 0.2)
 
-# where each device of the core sits, and the ports of its cell
+# where each device of the core sits
 CELLS = {
-    "bdfvf_pair": ("xpair", netlist.PAIR, netlist.PFET, "pfet"),
-    "bdfvf_mirror": ("xmirror", netlist.MIRROR, netlist.NFET, "nfet"),
+    "bdfvf_pair": (netlist.PAIR, "pfet"),
+    "bdfvf_mirror": (netlist.MIRROR, "nfet"),
 }
 
 
@@ -43,78 +43,62 @@ class Row:
 
 
 def node(cell, net):
-    instance, _, _, _ = CELLS[cell]
-    ports = netlist.PORTS[cell].split()
+    """Name of a net of the core in ngspice's results, None for ground."""
     if net == "vss":
         return None
-    return net if net in ports else f"{instance}.{net}"
+    instance, _ = gate.CELLS[cell]
+    return net if net in netlist.PORTS[cell].split() else f"{instance}.{net}"
 
 
-def core_deck(cells_folder, kit=None):
-    lines = [
-        f"core operating point at {CORNER}, {TEMP} C",
-        f'.lib "{spice.kit_library(kit)}" {CORNER}',
-        f'.include "{Path(cells_folder) / "bdfvf_pair.spice"}"',
-        f'.include "{Path(cells_folder) / "bdfvf_mirror.spice"}"',
-        f".temp {TEMP}",
-        f"vin in 0 {VIN}",
-        "vss vss 0 0",
-        f"iout 0 out {CURRENT}",
-        "xpair in out g y vss bdfvf_pair",
-        "xmirror y g vss bdfvf_mirror",
-        ".control",
-        "set num_threads=1",
-        "save all " + " ".join(core_opvars()),
-        "op",
-        "write op.raw",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def terminal_voltages(cell, nets, op):
+    """VGS, VDS and VBS of a device from its drain, gate, source and bulk nets."""
+    drain, gate_volts, source, bulk = (0.0 if node(cell, net) is None else op[node(cell, net)] for net in nets)
+    return gate_volts - source, drain - source, bulk - source
 
 
-def finger(cell, name):
-    instance, _, model, _ = CELLS[cell]
-    return f"@m.{instance}.x{name}_0.m{model}"
+def first_fingers(sizing):
+    return {name: f"@{paths[0]}" for name, paths in gate.finger_paths(sizing).items()}
 
 
-def core_opvars():
-    found = []
-    for cell, (_, devices, _, _) in CELLS.items():
-        for name in devices:
-            found += [f"{finger(cell, name)}[{opvar}]" for opvar in ("id", *OPVARS.values())]
-    return found
+def core_opvars(sizing):
+    return [f"{path}[{opvar}]" for path in first_fingers(sizing).values() for opvar in ("id", *OPVARS.values())]
 
 
 def core_nodes():
     found = set()
-    for cell, (_, devices, _, _) in CELLS.items():
+    for cell, (devices, _) in CELLS.items():
         for nets in devices.values():
             found |= {node(cell, net) for net in nets} - {None}
     return sorted(found)
 
 
-def simulate_core(sizing_path, folder, kit=None):
+def core_deck(sizing, cells_folder, kit=None):
+    title = f"core operating point at {CORNER}, {TEMP} C"
+    lines = gate.core_circuit(title, CORNER, TEMP, VIN, CURRENT, cells_folder, kit)
+    lines += [".control", "set num_threads=1", "save all " + " ".join(core_opvars(sizing)), "op", "write op.raw"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate_core(sizing, sizing_path, folder, kit=None):
     folder = Path(folder)
     netlist.write_all(sizing_path, folder / "cells")
-    spice.run(core_deck(folder / "cells", kit), folder, "core")
-    names = core_nodes() + core_opvars()
+    spice.run(core_deck(sizing, folder / "cells", kit), folder, "core")
+    names = core_nodes() + core_opvars(sizing)
     return {name: values[0] for name, values in spice.read_raw(folder / "op.raw", names).items()}
 
 
 def core_rows(sizing, op, table_for):
     rows = []
-    for cell, (_, devices, _, kind) in CELLS.items():
+    fingers = first_fingers(sizing)
+    for cell, (devices, kind) in CELLS.items():
         table = table_for(kind)
         for name, nets in devices.items():
             device = sizing["devices"][name]
-            volts = [0.0 if node(cell, net) is None else op[node(cell, net)] for net in nets]
-            drain, gate, source, bulk = volts
-            vgs, vds, vbs = gate - source, drain - source, bulk - source
+            vgs, vds, vbs = terminal_voltages(cell, nets, op)
             predicted = table.at(device.l, device.w, vgs, vds, vbs, device.fingers)
-            simulated = {"id": abs(op[f"{finger(cell, name)}[id]"])}
-            simulated.update({figure: op[f"{finger(cell, name)}[{opvar}]"] for figure, opvar in OPVARS.items()})
+            simulated = {"id": abs(op[f"{fingers[name]}[id]"])}
+            simulated.update({figure: op[f"{fingers[name]}[{opvar}]"] for figure, opvar in OPVARS.items()})
             for figure in FIGURES:
                 rows.append(
                     Row("core", name, figure, vgs, vds, vbs, simulated[figure] * device.fingers, predicted[figure])
@@ -146,8 +130,7 @@ def bulk_deck(device, vgs, vds, kit=None):
 def bulk_rows(sizing, op, table, folder, kit=None):
     """MP1 at the core's VGS and VDS with its bulk moved off the source."""
     device = sizing["devices"]["mp1"]
-    drain, gate, source, _ = [0.0 if node("bdfvf_pair", net) is None else op[node("bdfvf_pair", net)] for net in netlist.PAIR["mp1"]]
-    vgs, vds = gate - source, drain - source
+    vgs, vds, _ = terminal_voltages("bdfvf_pair", netlist.PAIR["mp1"], op)
     text, opvars = bulk_deck(device, vgs, vds, kit)
     spice.run(text, folder, "bulk")
     rows = []
@@ -166,7 +149,7 @@ def run(sizing_path=design.DEFAULT, folder=None, table_folder=tables.FOLDER, kit
     sizing = design.load(sizing_path)
     folder = Path(folder or ROOT / "build" / "agreement")
     loaded = {kind: tables.load(kind, CORNER, TEMP, table_folder) for kind in ("pfet", "nfet")}
-    op = simulate_core(sizing_path, folder / "core", kit)
+    op = simulate_core(sizing, sizing_path, folder / "core", kit)
     return core_rows(sizing, op, loaded.__getitem__) + bulk_rows(sizing, op, loaded["pfet"], folder / "bulk", kit)
 
 

@@ -74,23 +74,31 @@ def finger_paths(sizing):
     return paths
 
 
+def core_circuit(title, section, temp, vin, current, cells_folder, kit=None):
+    """Title, models and the core alone, fed by an ideal current into out."""
+    return [
+        title,
+        f'.lib "{spice.kit_library(kit)}" {section}',
+        f'.include "{Path(cells_folder) / "bdfvf_pair.spice"}"',
+        f'.include "{Path(cells_folder) / "bdfvf_mirror.spice"}"',
+        f".temp {temp}",
+        f"vin in 0 {vin}",
+        "vss vss 0 0",
+        f"iout 0 out {current}",
+        "xpair in out g y vss bdfvf_pair",
+        "xmirror y g vss bdfvf_mirror",
+    ]
+
+
 def deck(sizing, condition, cells_folder, kit=None):
     paths = finger_paths(sizing)
     mn5 = paths["mn5"][0]
     mn5c = paths["mn5c"][0]
     start, stop, step = SWEEP
     sweep = f"dc iout {start} {stop + step / 10} {step}"
-    lines = [
-        f"core sizing gate at {condition.name}",
-        f'.lib "{spice.kit_library(kit)}" {condition.corner}',
-        f'.include "{Path(cells_folder) / "bdfvf_pair.spice"}"',
-        f'.include "{Path(cells_folder) / "bdfvf_mirror.spice"}"',
-        f".temp {condition.temp}",
-        f"vin in 0 {condition.vin}",
-        "vss vss 0 0",
-        "iout 0 out 1u",
-        "xpair in out g y vss bdfvf_pair",
-        "xmirror y g vss bdfvf_mirror",
+    title = f"core sizing gate at {condition.name}"
+    lines = core_circuit(title, condition.corner, condition.temp, condition.vin, "1u", cells_folder, kit)
+    lines += [
         ".control",
         "set num_threads=1",
         f"save all @{mn5}[vdsat] @{mn5c}[vdsat]",
@@ -222,17 +230,9 @@ def monte_carlo(sizing_path=design.DEFAULT, condition=CONDITIONS[0], current=1e-
     """Output errors in mV of the core over fixed-seed mismatch samples of the kit."""
     folder = Path(folder or ROOT / "build" / "gate" / f"mc_{condition.name}")
     netlist.write_all(sizing_path, folder / "cells")
-    lines = [
-        f"core mismatch at {condition.name}",
-        f'.lib "{spice.kit_library()}" {condition.corner}_mm',
-        f'.include "{folder / "cells" / "bdfvf_pair.spice"}"',
-        f'.include "{folder / "cells" / "bdfvf_mirror.spice"}"',
-        f".temp {condition.temp}",
-        f"vin in 0 {condition.vin}",
-        "vss vss 0 0",
-        f"iout 0 out {current}",
-        "xpair in out g y vss bdfvf_pair",
-        "xmirror y g vss bdfvf_mirror",
+    title = f"core mismatch at {condition.name}"
+    lines = core_circuit(title, f"{condition.corner}_mm", condition.temp, condition.vin, current, folder / "cells")
+    lines += [
         ".control",
         "set num_threads=1",
         "let sample = 1",

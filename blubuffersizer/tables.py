@@ -67,6 +67,15 @@ def device_path(index, kind):
     return f"@m.x{index}.m{KINDS[kind].model}"
 
 
+def trace_names(kind, count):
+    """Saved vectors of every device: drain and bulk sense currents, then the operating-point values."""
+    names = []
+    for index in range(count):
+        names += [f"i(vdrain{index})", f"i(vbulk{index})"]
+        names += [f"{device_path(index, kind)}[{opvar}]" for opvar in OPVARS.values()]
+    return names
+
+
 def deck(kind, corner, temp, lengths, kit=None):
     spec = KINDS[kind]
     sign = spec.sign
@@ -87,13 +96,9 @@ def deck(kind, corner, temp, lengths, kit=None):
             f"x{index} d{index} g 0 b{index} {spec.model} w={W_REF:g} l={length:g}"
             f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
         ]
-    saves = []
-    for index in range(len(lengths)):
-        saves += [f"i(vdrain{index})", f"i(vbulk{index})"]
-        saves += [f"{device_path(index, kind)}[{name}]" for name in OPVARS.values()]
     vgs_sweep = f"vg 0 {sign * VGS[-1]:g} {sign * VGS_STEP:g}"
     vds_sweep = f"vd {sign * VDS[0]:g} {sign * VDS[-1]:g} {sign * VDS_STEP:g}"
-    lines += [".control", "set num_threads=1", "save " + " ".join(saves)]
+    lines += [".control", "set num_threads=1", "save " + " ".join(trace_names(kind, len(lengths)))]
     for step, vbs in enumerate(spec.vbs):
         lines += [
             f"alter vb dc = {sign * vbs:g}",
@@ -112,11 +117,8 @@ def run(kind, corner, temp, folder, lengths=LENGTHS, kit=None):
     spice.run(deck(kind, corner, temp, lengths, kit), folder, "table")
     shape = (len(lengths), len(spec.vbs), len(VDS), len(VGS))
     arrays = {name: np.empty(shape, dtype=np.float32) for name in QUANTITIES}
+    names = trace_names(kind, len(lengths))
     for step in range(len(spec.vbs)):
-        names = []
-        for index in range(len(lengths)):
-            names += [f"i(vdrain{index})", f"i(vbulk{index})"]
-            names += [f"{device_path(index, kind)}[{name}]" for name in OPVARS.values()]
         traces = spice.read_raw(folder / f"vbs{step}.raw", names)
         for index in range(len(lengths)):
             found = {
