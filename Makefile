@@ -1,11 +1,11 @@
 VENV ?= build/venv
 PYTHON = $(VENV)/bin/python
 CONFIG = signoff/bdfvf.toml
-DESIGN = designs/core.toml
+DESIGN = designs/bdfvf.toml
 
 TABLES = build/tables/pfet_tt_27.npz
 
-.PHONY: all build netlists layouts tables fit gate check test signoff clean
+.PHONY: all build sizing netlists layouts tables fit gate check test signoff clean
 
 all: build gate check
 
@@ -15,12 +15,18 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-build: netlists layouts tables
+build: tables sizing netlists layouts
 
-netlists: $(VENV)/installed
+# the block from the tables; the attempts of the bias study beside it
+sizing: $(TABLES)
+	$(PYTHON) -m blubuffersizer size --scheme b --out $(DESIGN)
+	$(PYTHON) -m blubuffersizer size --scheme a --out designs/attempts/a.toml
+	$(PYTHON) -m blubuffersizer size --scheme c --out designs/attempts/c.toml
+
+netlists: $(VENV)/installed sizing
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) netlist
 
-layouts: $(VENV)/installed
+layouts: $(VENV)/installed sizing
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) layout
 
 tables: $(TABLES)

@@ -8,7 +8,7 @@ from . import ROOT, design
 def command_netlist(args):
     from . import netlist
 
-    for path in netlist.write_all(args.design):
+    for path in netlist.write_all(args.design, args.folder):
         print(f"wrote {path}")
     return 0
 
@@ -84,12 +84,27 @@ def command_check(args):
     return 0 if verdict else 1
 
 
+def command_size(args):
+    from . import bdfvf
+
+    options = {"ib": args.ib * 1e-6} if args.ib is not None else {}
+    sizing = bdfvf.size(args.scheme, table_folder=args.folder, kit=args.kit, **options)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(bdfvf.text(sizing, f"size --scheme {args.scheme}"))
+    print(bdfvf.summary(sizing))
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blubuffersizer")
     parser.add_argument("--design", default=str(design.DEFAULT), help="sizing TOML file")
     parser.add_argument("--kit", help="process kit under PDK_ROOT (default sky130A)")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("netlist", help="write cells/*.spice from the sizing").set_defaults(run=command_netlist)
+    writer = commands.add_parser("netlist", help="write cells/*.spice from the sizing")
+    writer.add_argument("--folder", default=str(ROOT / "cells"), help="folder of the schematics (default cells)")
+    writer.set_defaults(run=command_netlist)
     layout = commands.add_parser("layout", help="draw build/gds/*.gds from the sizing")
     layout.add_argument("cells", nargs="*")
     layout.set_defaults(run=command_layout)
@@ -112,6 +127,12 @@ def main(argv=None):
     agree.add_argument("--folder", default=tables_folder, help="table folder")
     agree.add_argument("--run-folder", help="run folder (default build/agreement)")
     agree.set_defaults(run=command_check)
+    size = commands.add_parser("size", help="size the whole block for one bias scheme from the tables")
+    size.add_argument("--scheme", default="b", help="bias scheme of the study: a, b or c (default b)")
+    size.add_argument("--ib", type=float, help="bias current Ib of scheme b in uA (default 1.5)")
+    size.add_argument("--folder", default=tables_folder, help="table folder")
+    size.add_argument("--out", default=str(ROOT / "designs" / "bdfvf.toml"), help="sizing TOML to write")
+    size.set_defaults(run=command_size)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

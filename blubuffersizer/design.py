@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import ROOT
 
-DEFAULT = ROOT / "designs" / "core.toml"
+DEFAULT = ROOT / "designs" / "bdfvf.toml"
 
 
 @dataclass(frozen=True)
@@ -40,9 +40,20 @@ def load(path=DEFAULT):
         }
         load_cap = {key: data["load"][key] for key in ("w", "l", "units")}
         iref = {key: data["iref"][key] for key in ("w", "l")}
+        iref["segments"] = int(data["iref"].get("segments", 1))
+        caps = {
+            name: {"w": float(row["w"]), "l": float(row["l"]), "units": int(row["units"])}
+            for name, row in data.get("caps", {}).items()
+        }
+        scheme = str(data["scheme"]) if "scheme" in data else None
     except (KeyError, TypeError, ValueError) as error:
         raise DesignError(f"{path}: missing or bad entry {error}") from error
     for device in devices.values():
         if device.w <= 0 or device.l <= 0 or device.fingers < 1:
             raise DesignError(f"{path}: {device.name} has a size that is not positive")
-    return {"devices": devices, "load": load_cap, "iref": iref}
+    if iref["segments"] < 1:
+        raise DesignError(f"{path}: iref has no segments")
+    for name, cap in caps.items():
+        if cap["w"] <= 0 or cap["l"] <= 0 or cap["units"] < 1:
+            raise DesignError(f"{path}: capacitor {name} has a size that is not positive")
+    return {"devices": devices, "load": load_cap, "iref": iref, "caps": caps, "scheme": scheme}

@@ -11,6 +11,9 @@ NFET_PATH = "msky130_fd_pr__nfet_01v8"
 CELLS = {"bdfvf_pair": ("xpair", "in out g y vss"), "bdfvf_mirror": ("xmirror", "y g vss")}
 STEP_V = 0.002
 
+# the devices that the gate sweeps, whatever bias the sizing adds
+CORE = (*netlist.PAIR, *netlist.MIRROR)
+
 
 @dataclass(frozen=True)
 class Condition:
@@ -124,7 +127,8 @@ def deck(sizing, condition, cells_folder, kit=None):
 def evaluate(base, shifted, sizing, constants):
     """Gate figures at every sweep point from the base sweep and the threshold steps."""
     sigma = {}
-    for name, device in sizing["devices"].items():
+    for name in CORE:
+        device = sizing["devices"][name]
         model = netlist.PFET if name in netlist.PAIR else netlist.NFET
         sigma[name] = constants[model] / math.sqrt(device.width * device.l)
     points = []
@@ -177,7 +181,7 @@ def run_condition(sizing, sizing_path, condition, folder, constants, cells_folde
     spice.run(deck(sizing, condition, cells, kit), where, "gate")
     base = spice.read_raw(where / "base.raw", ["out", "in", "g", "y", "a", "b", "vdsat5", "vdsat5c"])
     shifted = {
-        name: spice.read_raw(where / f"shift_{name}.raw", ["out"])["out"] for name in sizing["devices"]
+        name: spice.read_raw(where / f"shift_{name}.raw", ["out"])["out"] for name in CORE
     }
     lengths = {len(trace) for trace in shifted.values()} | {len(base["out"])}
     if lengths != {len(currents())}:

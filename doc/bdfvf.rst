@@ -239,7 +239,7 @@ The predicted sigma was compared with 30 fixed-seed mismatch samples of the kit'
 Central cells
 -------------
 
-Every cell is drawn by the project's own gdstk code from ``designs/core.toml`` and written to ``build/gds/``. The schematics in ``cells/`` are written by the netlist writer, one instance per finger. Each cell passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex in ``signoff run signoff/bdfvf.toml``.
+Every cell is drawn by the project's own gdstk code from the sizing (``designs/bdfvf.toml``, which carries the core of ``designs/core.toml``) and written to ``build/gds/``. The schematics in ``cells/`` are written by the netlist writer, one instance per finger. Each cell passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex in ``signoff run signoff/bdfvf.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,31 @@ Magic counts the met4 top plates of the load as coupled to the met3 bottom plate
 Benches
 -------
 
-The benches of the specification rows are not built yet. When the ``load`` bench is built, a DC sweep alone will not do, because a loop can settle to a DC solution while it oscillates. The bench must also step IL from -10 uA to +10 uA in a transient, with fine steps where MP3 turns off, and any ripple left after settling counts in ``reg_mv``.
+The benches are plain ngspice decks in ``benches/``. Each instantiates the block as ``xdut in out vdd vss bdfvf``, takes ``{vdd}``, ``{vin}``, ``{il}`` and the temperature from signoff, and prints the figures that the rows name. Every bench sets ``.nodeset v(xdut.r)=0.6`` on the top of the reference resistor, because the voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - analysis
+     - prints
+   * - ``dc``
+     - DC sweep of Vin from 1.1 V to 1.5 V in 50 mV steps at no load
+     - ``iq_ua`` (largest supply current), ``error_mv`` (largest \|Vout - Vin\|), ``iin_pa`` (largest \|current into in\|)
+   * - ``psrr``
+     - AC from ``vdd`` at ``{vin}``, 1 Hz to 100 kHz
+     - ``psrr_db``, the least rejection over the band
+   * - ``load``
+     - DC sweep of the load from -10 uA to +8 uA in 1 uA steps and from +8 uA to +10 uA in 0.25 uA steps, then a transient that steps the load from -10 uA to +10 uA in 0.1 us at 20 us
+     - ``reg_mv``, the largest of the DC shifts from the output at no load and of the transient excursion from 35 us to 60 us (15 us after the edge onwards)
+   * - ``ac``
+     - AC from ``in`` at ``{vin}`` with a DC load ``{il}`` drawn from ``out``, 10 Hz to 1 GHz
+     - ``bw_mhz`` (first -3 dB point below the 10 Hz gain), ``peaking_db`` (largest gain above it)
+   * - ``startup``
+     - operating point, then a transient with ``uic`` in which VDD ramps from 0 V in 10 us, read at 200 us
+     - ``error_mv`` (\|Vout - Vin\| at 200 us), ``bias_ratio`` (supply current at 200 us over the operating-point current)
+
+The ``dc`` bench adds the n-well of MP1 to the substrate as the kit's ``sky130_fd_pr__model__parasitic__diode_pd2nw`` with the area and perimeter of the well that ``bdfvf_pair`` draws (1141.1 um2, 142.3 um), because neither the MOS models nor Magic's extraction hold it. It also sets ``gmin`` to 1e-15 S. The default of 1e-12 S sits across every junction of the 152 fingers on that well and adds about 140 pA at the input that no device passes.
 
 Retention
 ---------

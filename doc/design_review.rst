@@ -29,7 +29,7 @@ Plan review
      - Mismatch of the first-cut sizes exceeds the 40 mV row, because bulk drive multiplies device mismatch by gm/gmb.
      - high
      - The gate limits the predicted sigma to 6 mV from the kit's matching constants, which sets the gate areas.
-     - gate command (sigma figure); ``test_predicted_sigma_against_thirty_mismatch_samples``; the ``follower_error_mc`` row is not built yet (``bdfvf:spec:follower_error_mc``)
+     - gate command (sigma figure); ``test_predicted_sigma_against_thirty_mismatch_samples``; the ``follower_error_mc`` row runs its 30 samples on the schematic of the block in ``signoff run``, compared with the predicted sigma under Mismatch of the block in the design document
    * - O2
      - The agreement test cannot see a flipped VBS sign at the sized point, where VBS of MP1 is near zero.
      - high
@@ -38,8 +38,8 @@ Plan review
    * - O4
      - A bias that feeds MP3 from a mirror can only source the mirrored current, far below the 10 uA load.
      - high
-     - Attempt B drives MP3 with I3 = m (Ib - a I1), so the push current follows the loop.
-     - not built yet (``bdfvf:spec:load_regulation``)
+     - Attempt B drives MP3 with I3 = m (Ib - a I1), so the push current follows the loop. It is the chosen scheme.
+     - attempts table of the bias study in the design document; ``load_regulation`` row, still open (``bdfvf:spec:load_regulation``)
    * - O3
      - Rows held to the schematic and faults aimed at unmet rows had no pending keys, so CI would fail instead of open.
      - high
@@ -48,8 +48,8 @@ Plan review
    * - L3
      - A constant-gm reference without start-up solves in .op but stays dead after a supply ramp.
      - high
-     - A ``startup`` bench from a VDD ramp and the ``startup_removed`` fault.
-     - not built yet (``bdfvf:spec:startup``, ``unbuilt:fault:startup_removed``)
+     - A ``startup`` bench from a VDD ramp with every node at 0 V, and the ``startup_removed`` fault, which leaves the start-up device MNS2 of the reference out of the netlist writer.
+     - ``startup`` bench in ``signoff run``; fault ``startup_removed``; both rows still open (``bdfvf:spec:startup``, ``bdfvf:spec:startup_bias``, ``bdfvf:faults:startup_removed``)
    * - L5
      - ngspice reports a singular matrix and failed stepping, exits 0 and prints a voltage. A guard-ring check that finds no devices passes.
      - medium

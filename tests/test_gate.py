@@ -64,7 +64,7 @@ def test_evaluate_by_hand():
         "vdsat5c": [0.040],
     }
     # only MN5 moves the output: 3 mV per mV
-    shifted = {name: [1.104] for name in sizing["devices"]}
+    shifted = {name: [1.104] for name in gate.CORE}
     shifted["mn5"] = [1.104 + 3 * gate.STEP_V]
     (result,) = gate.evaluate(base, shifted, sizing, constants)
     mn5 = sizing["devices"]["mn5"]
@@ -78,7 +78,7 @@ def test_headroom_takes_the_larger_of_cascode_source_and_mn5_saturation():
     sizing = design.load()
     constants = {netlist.PFET: 5.856e-3, netlist.NFET: 3.356e-3}
     base = {"current": [1e-6], "out": [1.1], "in": [1.1], "g": [0.3], "y": [0.6], "a": [0.05], "b": [0.05], "vdsat5": [0.12], "vdsat5c": [0.04]}
-    shifted = {name: [1.1] for name in sizing["devices"]}
+    shifted = {name: [1.1] for name in gate.CORE}
     (result,) = gate.evaluate(base, shifted, sizing, constants)
     assert result["headroom_mv"] == pytest.approx((0.3 - 0.12 - 0.04) * 1e3)
 
@@ -99,7 +99,7 @@ def test_garbled_matching_constants_fail(tmp_path):
 def test_deck_steps_every_finger_and_restores_it():
     sizing = design.load()
     text = gate.deck(sizing, gate.CONDITIONS[0], "cells")
-    fingers = sum(device.fingers for device in sizing["devices"].values())
+    fingers = sum(len(paths) for paths in gate.finger_paths(sizing).values())
     assert text.count(f"+ {gate.STEP_V}") == fingers
     assert text.count(f"- {gate.STEP_V}") == fingers
     assert text.count("alter @") == 2 * fingers

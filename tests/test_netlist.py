@@ -36,8 +36,9 @@ def test_finger_count_and_nodes(tmp_path):
 
 
 def test_ports_in_order(tmp_path):
+    ports = {**netlist.PORTS, netlist.TOP: netlist.TOP_PORTS}
     for cell, text in cells(tmp_path).items():
-        assert f".subckt {cell} {netlist.PORTS[cell]}" in text
+        assert f".subckt {cell} {ports[cell]}" in text
 
 
 def test_mp1_bulk_on_in_and_mp2_bulk_on_out():

@@ -8,7 +8,7 @@ On a fresh machine, from a clone of this repository:
 
 | command | what it does |
 |---|---|
-| `make` | builds the virtual environment, writes `cells/*.spice` and `build/gds/*.gds` from the built-in sizing `designs/core.toml`, builds the device and junction tables, and runs the core sizing gate and the agreement check on it |
+| `make` | builds the virtual environment and the device and junction tables, sizes the whole block into `designs/bdfvf.toml` (and the attempts of the bias study into `designs/attempts/`), writes `cells/*.spice` and `build/gds/*.gds` from that sizing, and runs the core sizing gate and the agreement check on it |
 | `make test` | runs the tests of the project's own code |
 
 `make signoff` builds everything and runs `signoff run signoff/bdfvf.toml`. `bash .ci/run` does what CI does.
@@ -17,7 +17,8 @@ The tool itself is `python -m blubuffersizer COMMAND` with these commands:
 
 | command | job |
 |---|---|
-| `netlist` | writes the schematic of every cell to `cells/` |
+| `size [--scheme a\|b\|c] [--out FILE]` | sizes the whole block for one bias scheme of the study from the tables and writes its sizing (default scheme b into `designs/bdfvf.toml`) |
+| `netlist [--folder DIR]` | writes the schematic of every cell to `cells/`, the top cell `bdfvf` included when the sizing names a bias scheme |
 | `layout [CELL ...]` | draws the cells into `build/gds/` |
 | `gate` | sweeps the core alone at ss, -40 C, Vin = 1.1 V and at ff, 125 C, Vin = 1.5 V and judges the sizing gates |
 | `tables` | builds the device tables of pfet_01v8 and nfet_01v8 and the n-well junction tables into `build/tables/` (about a minute on 8 cores) |
@@ -36,9 +37,10 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 
 | path | contents |
 |---|---|
-| `blubuffersizer/` | the tool: `spice` (ngspice runs), `tables`, `wells` and `level1` (device and junction tables, eq. 1 fit), `agreement`, `gate` (core sizing gate), `netlist`, `design`, `layout/` (gdstk primitives and cells) |
-| `designs/` | sizings, one TOML file each |
-| `cells/` | schematics written by `netlist` from `designs/core.toml` |
+| `blubuffersizer/` | the tool: `spice` (ngspice runs), `tables`, `wells` and `level1` (device and junction tables, eq. 1 fit), `agreement`, `gate` (core sizing gate), `bdfvf` (sizing of the whole block), `netlist`, `design`, `layout/` (gdstk primitives and cells) |
+| `designs/` | sizings, one TOML file each: `core.toml` (the core, input of the sizing), `bdfvf.toml` (the block, written by `size`), `attempts/` (the other schemes of the bias study) |
+| `benches/` | ngspice testbenches of the specification rows (`dc`, `psrr`, `load`, `ac`, `startup`) |
+| `cells/` | schematics written by `netlist` from `designs/bdfvf.toml` |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `doc/` | the design document, the tables and their fit, and the review table |
 | `tests/` | tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
