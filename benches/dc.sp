@@ -1,4 +1,4 @@
-dc bench of the class-AB BDFVF: input swept from 1.1 V to 1.5 V at no load
+dc bench of the class-AB BDFVF: input from 1.1 V to 1.5 V at no load
 vdd vdd 0 {vdd}
 vss vss 0 0
 vin in 0 1.3
@@ -7,7 +7,7 @@ xdut in out vdd vss bdfvf
 * the voltage coefficient of res_xhigh_po admits a second operating point
 * with kilovolts on the body, and the reference has states that do not
 * balance, so its solution starts near the intended one
-.nodeset v(xdut.r)=0.7 v(xdut.d)=0.9 v(xdut.e)=0.6 v(xdut.s)=0
+.nodeset v(xdut.r)=0.7 v(xdut.d)=0.9 v(xdut.e)=0.6
 
 * the n-well of MP1 to the substrate, from the drawn well of bdfvf_pair,
 * with the kit's diode model, because neither the MOS models nor the
@@ -20,13 +20,31 @@ xwell vss in sky130_fd_pr__model__parasitic__diode_pd2nw area=1141.1 perim=142.3
 
 .control
 set num_threads=1
-dc vin 1.1 1.5 0.05
-let iq = -i(vdd) * 1e6
-let error = abs(v(out) - v(in)) * 1e3
-let iin = abs(i(vin)) * 1e12
-let iq_ua = vecmax(iq)
-let error_mv = vecmax(error)
-let iin_pa = vecmax(iin)
+
+* one operating point per input level, because a DC sweep restarts its
+* solution at every point here and can land in a state that does not balance
+set iq_worst = 0
+set error_worst = 0
+set iin_worst = 0
+foreach level 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5
+  alter vin dc = $level
+  op
+  let iq = -i(vdd) * 1e6
+  let error = abs(v(out) - v(in)) * 1e3
+  let iin = abs(i(vin)) * 1e12
+  if iq > $iq_worst
+    set iq_worst = "$&iq"
+  end
+  if error > $error_worst
+    set error_worst = "$&error"
+  end
+  if iin > $iin_worst
+    set iin_worst = "$&iin"
+  end
+end
+let iq_ua = $iq_worst
+let error_mv = $error_worst
+let iin_pa = $iin_worst
 print iq_ua error_mv iin_pa
 .endc
 .end

@@ -8,7 +8,7 @@ xdut in out vdd vss bdfvf
 * the voltage coefficient of res_xhigh_po admits a second operating point
 * with kilovolts on the body, and the reference has states that do not
 * balance, so its solution starts near the intended one
-.nodeset v(xdut.r)=0.7 v(xdut.d)=0.9 v(xdut.e)=0.6 v(xdut.s)=0
+.nodeset v(xdut.r)=0.7 v(xdut.d)=0.9 v(xdut.e)=0.6
 
 .control
 set num_threads=1

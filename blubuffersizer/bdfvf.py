@@ -113,9 +113,7 @@ REFERENCE = {
     "mpr3": (1.0, 4.0, 4),
     "mpr4": (1.0, 4.0, 1),
     "mnb": (2.0, 4.0, 1),
-    "mps1": (0.5, 20.0, 1),
-    "mns1": (1.0, 1.0, 1),
-    "mns2": (0.5, 1.0, 1),
+    "mps": (0.5, 20.0, 1),
 }
 IREF_LENGTH = 65.0
 IREF_SEGMENTS = 4
@@ -201,7 +199,7 @@ def push_ratio(corner, temp, current, table_folder=tables.FOLDER, length=0.5, wi
     return (headroom[0] + 0.4 * (headroom[1] - headroom[0])) / current
 
 
-def size_b(table_folder=tables.FOLDER, kit=None, ib=1.5e-6, ceiling=18e-6, loop_gain=7.2):
+def size_b(table_folder=tables.FOLDER, kit=None, ib=1.6e-6, ceiling=18e-6, loop_gain=7.2):
     """Push MP3 = m fingers of the diode MP7, fed Ib less a copy a of the MN4 current."""
     devices, load = core_devices()
     unit = mos(2.0, 0.6, 1)
@@ -213,7 +211,7 @@ def size_b(table_folder=tables.FOLDER, kit=None, ib=1.5e-6, ceiling=18e-6, loop_
         raise SizingError(f"copy ratio {copy:.3f} is above the push gain {a:.3f}")
     sink = unit_current(kit=kit)
     sinks = round(ib / sink)
-    i1 = m * ib / (2 + m * copy * fold)
+    i1 = m * sinks * sink / (2 + m * copy * fold)
 
     devices["mp3"] = mos(unit["w"], unit["l"], m)
     devices["mp7"] = dict(unit)

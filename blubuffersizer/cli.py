@@ -129,7 +129,7 @@ def main(argv=None):
     agree.set_defaults(run=command_check)
     size = commands.add_parser("size", help="size the whole block for one bias scheme from the tables")
     size.add_argument("--scheme", default="b", help="bias scheme of the study: a, b or c (default b)")
-    size.add_argument("--ib", type=float, help="bias current Ib of scheme b in uA (default 1.5)")
+    size.add_argument("--ib", type=float, help="bias current Ib of scheme b in uA (default 1.6)")
     size.add_argument("--folder", default=tables_folder, help="table folder")
     size.add_argument("--out", default=str(ROOT / "designs" / "bdfvf.toml"), help="sizing TOML to write")
     size.set_defaults(run=command_size)

@@ -35,9 +35,11 @@ TOP_PORTS = "in out vdd vss"
 
 # supply-independent reference: MPR3 holds the VGS of MNR1 across the iref
 # resistor, and MNR5, a long stack that leaves the cell no latched state,
-# compares the MNR1 current with the MPR2 copy at d. While r is low, MPS1
-# holds s high and MNS2 pulls e down to start the cell. CD makes d the
-# dominant pole of the loop; without it the cell rings at about 1 MHz
+# compares the MNR1 current with the MPR2 copy at d. MPS, a long pfet with
+# its gate on r, always feeds current into d: all of it while the cell is
+# dead and r sits at vss, a small part once r is up. The cell therefore has
+# no zero-current state and needs no start-up switch. CD makes d the dominant
+# pole of the loop; without it the cell rings at about 1 MHz
 REFERENCE = {
     "mpr1": ("e", "e", "vdd", "vdd", "p"),
     "mnr5": ("e", "d", "vss", "vss", "n-series"),
@@ -46,11 +48,20 @@ REFERENCE = {
     "mpr3": ("r", "e", "vdd", "vdd", "p"),
     "mpr4": ("nb", "e", "vdd", "vdd", "p"),
     "mnb": ("nb", "nb", "vss", "vss", "n"),
-    "mps1": ("s", "r", "vdd", "vdd", "p"),
-    "mns1": ("s", "r", "vss", "vss", "n"),
-    "mns2": ("e", "s", "vss", "vss", "n"),
+    "mps": ("d", "r", "vdd", "vdd", "p"),
 }
 REFERENCE_CAPS = {"cd": ("d", "vss")}
+
+# MP3 as fingers of the diode MP7 at w, and the copy of the MN4 current
+# that schemes b and c fold from f
+PUSH = {
+    "mp3": ("out", "w", "vdd", "vdd", "p"),
+    "mp7": ("w", "w", "vdd", "vdd", "p"),
+    "mn6": ("c6", "y", "vss", "vss", "n"),
+    "mn6c": ("f", "y", "c6", "vss", "n"),
+    "mp8": ("f", "f", "vdd", "vdd", "p"),
+}
+DAMPING = {"cgi": ("g", "in"), "cyi": ("y", "in"), "cgg": ("g", "vss")}
 
 # bias, push and compensation of each scheme of the bias study: MOS devices
 # as drain gate source bulk and type, capacitors as top and bottom plate
@@ -65,27 +76,19 @@ SCHEMES = {
         "pair_y": "y",
         "resistor": ("r", "vss"),
         "mos": {
-            "mp3": ("out", "w", "vdd", "vdd", "p"),
-            "mp7": ("w", "w", "vdd", "vdd", "p"),
-            "mn6": ("c6", "y", "vss", "vss", "n"),
-            "mn6c": ("f", "y", "c6", "vss", "n"),
-            "mp8": ("f", "f", "vdd", "vdd", "p"),
+            **PUSH,
             "mp9": ("w", "f", "vdd", "vdd", "p"),
             "mn10": ("w", "nb", "vss", "vss", "n"),
             "mn12": ("g", "nb", "vss", "vss", "n"),
             **REFERENCE,
         },
-        "caps": {"cgi": ("g", "in"), "cyi": ("y", "in"), "cgg": ("g", "vss"), **REFERENCE_CAPS},
+        "caps": {**DAMPING, **REFERENCE_CAPS},
     },
     "c": {
         "pair_y": "y",
         "resistor": ("r", "vss"),
         "mos": {
-            "mp3": ("out", "w", "vdd", "vdd", "p"),
-            "mp7": ("w", "w", "vdd", "vdd", "p"),
-            "mn6": ("c6", "y", "vss", "vss", "n"),
-            "mn6c": ("f", "y", "c6", "vss", "n"),
-            "mp8": ("f", "f", "vdd", "vdd", "p"),
+            **PUSH,
             "mp9": ("dt", "f", "vdd", "vdd", "p"),
             "mn11": ("dt", "dt", "vss", "vss", "n"),
             "mn7": ("w", "t", "dt", "vss", "n"),
@@ -95,7 +98,7 @@ SCHEMES = {
             "mn12": ("g", "nb", "vss", "vss", "n"),
             **REFERENCE,
         },
-        "caps": {"cgi": ("g", "in"), "cyi": ("y", "in"), "cgg": ("g", "vss"), **REFERENCE_CAPS},
+        "caps": {**DAMPING, **REFERENCE_CAPS},
     },
 }
 

@@ -266,18 +266,379 @@ Every cell is drawn by the project's own gdstk code from the sizing (``designs/b
      - 559.3
    * - ``iref_resistor``
      - ``top bot vss``
-     - one res_xhigh_po body 0.35 um wide and 13.6 um long (100.1 kOhm by the kit's model at 27 C), in a p-tap ring on ``vss``
-     - 92.1
+     - one res_xhigh_po body 0.35 um wide and 65 um long (479.2 kOhm by the kit's model at tt, 27 C), in a p-tap ring on ``vss``; the block places four in series
+     - 315.2
      - 1.19
 
 The link from the drain of MN4C to the gate line of the mirror is one met3 bar drawn by ``diode_strap`` in ``blubuffersizer/layout/mirror.py``. The fault ``mn4_diode_open_lvs`` (``tests/faults/mn4_diode_open.patch``) leaves it out, and LVS of ``bdfvf_mirror`` fails on it in ``signoff run``.
 
 Magic counts the met4 top plates of the load as coupled to the met3 bottom plate, so the extracted load carries about 0.47 pF more than the 10.0 pF of the devices. The gate sweep has not yet been run on the extracted netlists of the pair and the mirror.
 
+Whole block
+-----------
+
+The top cell ``bdfvf`` (ports ``in out vdd vss``) places the central cells and the bias of scheme b of the bias study below. ``python -m blubuffersizer size`` writes its sizing to ``designs/bdfvf.toml`` from the core of ``designs/core.toml``, the device tables and two ngspice probes, and ``python -m blubuffersizer netlist`` writes ``cells/bdfvf.spice`` from it, one instance per finger. The layout of the top cell is not drawn yet.
+
+MP3 pushes current into ``out`` and is 12 fingers of the diode MP7 at ``w``. MN10 sinks Ib from ``w``, and MN6/MN6C copy the MN4 current I1 at 0.15 into MP8, which MP9 folds into ``w`` at 4 to 1. MP7 therefore carries Ib - a I1 with a = 0.6, the push current is m (Ib - a I1) with m = 12, and it can never exceed m Ib. At rest MP3 carries the current of both branches, so I1 = m Ib / (2 + m a). MN12 sinks one unit of the reference current from ``g``, which leaves the replica loop no state in which MP1 and MP2 carry no current and the push current flows into ``in`` through the source junction of MP1. The capacitors from ``g`` to ``in`` and from ``y`` to ``in`` let ``g`` follow the input at high frequency, so the replica loop only sets the DC accuracy, and the one from ``g`` to ``vss`` damps it.
+
+.. list-table:: Bias, push and compensation (``designs/bdfvf.toml``)
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+     - W/L per finger (um)
+     - fingers
+     - role
+   * - MP3
+     - ``out``
+     - ``w``
+     - ``vdd``
+     - 2/0.6
+     - 12
+     - push
+   * - MP7
+     - ``w``
+     - ``w``
+     - ``vdd``
+     - 2/0.6
+     - 1
+     - push diode
+   * - MN6, MN6C
+     - ``c6``, ``f``
+     - ``y``
+     - ``vss``, ``c6``
+     - 1.8/3, 1.8/1
+     - 1, 8
+     - copy of the MN4 current
+   * - MP8, MP9
+     - ``f``, ``w``
+     - ``f``
+     - ``vdd``
+     - 1/0.5
+     - 1, 4
+     - fold of the copy into ``w``
+   * - MN10
+     - ``w``
+     - ``nb``
+     - ``vss``
+     - 2/4
+     - 16
+     - Ib sink
+   * - MN12
+     - ``g``
+     - ``nb``
+     - ``vss``
+     - 2/4
+     - 1
+     - floor of the replica current
+   * - CGI, CYI, CGG
+     - ``g``, ``y``, ``g``
+     -
+     - ``in``, ``in``, ``vss``
+     - 14x14, 15.6x15.6, 10x10 (MiM)
+     - 5, 1, 1
+     - damping of the replica loop (about 2 pF, 0.5 pF, 0.2 pF)
+
+The top plate of every MiM capacitor is on the first node.
+
+Reference
+~~~~~~~~~
+
+Ib comes from a supply-independent reference. MPR3 (four fingers of 1/4) feeds four res_xhigh_po bodies in series (0.35 um by 65 um each, about 1.9 MOhm at tt) from node ``r``, whose voltage is the gate voltage of MNR1 (0.5/20). MNR5, a stack of three 0.5/20 fingers, compares the MNR1 current with the copy from MPR2 at ``d`` and drives the mirror gate ``e``. MPR4 copies a quarter of the resistor current into the diode MNB (2/4) at ``nb``, which MN10 and MN12 mirror. CD (five 14x14 MiM units, about 2 pF from ``d`` to ``vss``) makes ``d`` the dominant pole of the loop. Without it the cell rings at about 1 MHz from its operating point, and that swing reaches ``w`` through MN10.
+
+The start-up device is MPS, one long pfet (0.5/20) from ``vdd`` into ``d`` with its gate on ``r``. While the cell is dead, ``r`` sits at ``vss`` and MPS lifts ``d``, so MNR5 pulls ``e`` down and the cell starts. Once ``r`` is up, MPS still feeds a small current into ``d``, which MNR1 must also sink, and that moves the VGS of MNR1 by n UT ln(1 + Is/Id), so the cell has no zero-current state and needs no switch that turns on and off. A first start-up of the usual kind (an inverter on ``r`` driving a pull-down on ``e``) started the cell, but after a supply ramp the cell could cycle through it with ``r`` swinging between about 0.3 V and 1.6 V. A chain of long pfets with their gates on ``vss`` in place of MPS started it cleanly, but with 8 or 16 of them in series ngspice found no operating point at ss, -40 C, 1.62 V, because their inner nodes carry only nanoamperes. With the gate of MPS on ``nb`` it fed so much current at ff, 125 C that the quiescent current rose by 2 uA.
+
+The unit current into one MNB-sized sink is 97.4 nA at tt, 27 C, 1.8 V (``python -m blubuffersizer size``, note ``sink_ua``), of which MPS adds about 3 nA. The resistor corner alone moves it by about 1.35, because ngspice 45 applies no temperature coefficient to res_xhigh_po and the cell tracks the resistor only partly.
+
+Bias study
+----------
+
+The paper's Fig. 4 drives MP3 from ``y``, which leaves the quiescent current to the supply and the temperature. Three schemes were sized by the tool and run on the schematic at every corner and condition of the binding rows. Each attempt is written by ``python -m blubuffersizer size --scheme X --out designs/attempts/X.toml`` (scheme b is ``designs/bdfvf.toml``), its netlists by ``python -m blubuffersizer --design designs/attempts/X.toml netlist --folder build/attempts/X``, and each bench by ``signoff sim signoff/bdfvf.toml BENCH --schematic --samples 0 -D cells=build/attempts/X``. The tables give the worst figure of each row over all its conditions and where it falls. Attempt a has no node ``r``, so ngspice ignores the benches' ``.nodeset`` there.
+
+Attempt a
+~~~~~~~~~
+
+MP3 (two fingers of 7/0.5) has its gate on ``yt``, the drain of MP1C, and a res_xhigh_po body (0.35 um by 23.4 um) drops I1 R between ``yt`` and the MN4 diode, with a Miller capacitor of about 1 pF from ``yt`` to ``out``. The tool sizes the body so that VDD - VGS4 - VSG3 falls across it at I1 = 1.5 uA at tt, 27 C, 1.8 V, VGS4 and VSG3 coming from the tables (0.569 V and 0.973 V).
+
+.. list-table:: Attempt a on the schematic
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - conditions outside
+   * - quiescent_current
+     - at most 6 uA
+     - 7.99 uA
+     - ff, 125 C, 1.98 V
+     - 3 of 27
+   * - follower_error
+     - at most 40 mV
+     - 82.5 mV
+     - ff, 125 C, 1.98 V
+     - 3 of 27
+   * - input_current
+     - at most 100 pA
+     - 2.95 pA
+     - ff, 27 C, 1.62 V
+     - 0 of 9
+   * - psrr
+     - at least 30 dB
+     - -0.08 dB
+     - ss, -40 C, 1.62 V, Vin 1.1 V
+     - 54 of 54
+   * - load_regulation
+     - at most 15 mV
+     - 958 mV
+     - ss, -40 C, 1.62 V, Vin 1.5 V
+     - 46 of 54
+   * - bandwidth
+     - at least 1 MHz
+     - 0.119 MHz
+     - ss, -40 C, 1.62 V, Vin 1.5 V
+     - 28 of 54
+   * - stability
+     - at most 3 dB
+     - 4.76 dB, and 12 runs without a -3 dB point
+     - ff, 125 C, 1.62 V, Vin 1.5 V, IL -10 uA
+     - not judged (12 of 162 runs void)
+   * - startup
+     - at most 40 mV
+     - 82.5 mV
+     - ff, 125 C, 1.98 V, Vin 1.1 V
+     - 3 of 24
+   * - startup_bias
+     - 0.9 to 1.1
+     - 0.996
+     - ss, -40 C, 1.98 V, Vin 1.5 V
+     - 0 of 24
+
+The current moves by a factor of 21 over the grid (0.38 uA to 7.99 uA), as the plan expected, and the supply reaches the output through ``yt`` without rejection.
+
+Attempt b
+~~~~~~~~~
+
+Scheme b is the block as described under Whole block. Its figures come from ``signoff sim signoff/bdfvf.toml BENCH --schematic --samples 0`` on ``cells/`` for each bench, and the mismatch row from ``signoff run signoff/bdfvf.toml``.
+
+.. list-table:: Attempt b (the block) on the schematic
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - conditions outside
+   * - quiescent_current
+     - at most 6 uA
+     - 9.49 uA
+     - ff, 125 C, 1.98 V
+     - 27 of 27
+   * - follower_error
+     - at most 40 mV
+     - 12.2 mV
+     - ff, 125 C, 1.62 V
+     - 0 of 27
+   * - follower_error_mc
+     - at most 40 mV
+     - MCWORST
+     - MCWHERE
+     - MCOUT
+   * - input_current
+     - at most 100 pA
+     - 3.14 pA
+     - ff, 27 C, 1.62 V
+     - 0 of 9
+   * - psrr
+     - at least 30 dB
+     - 39.5 dB
+     - tt, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - load_regulation
+     - at most 15 mV
+     - 14.0 mV
+     - ss, -40 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - bandwidth
+     - at least 1 MHz
+     - 2.24 MHz
+     - ss, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - stability
+     - at most 3 dB
+     - 1.68 dB
+     - ss, 125 C, 1.62 V, Vin 1.5 V, IL -10 uA
+     - 0 of 162
+   * - startup
+     - at most 40 mV
+     - 12.2 mV
+     - ff, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 24
+   * - startup_bias
+     - 0.9 to 1.1
+     - 1.033 (lowest 0.967)
+     - ss, -40 C, 1.62 V, Vin 1.1 V
+     - 0 of 24
+
+Every row but the quiescent current holds at every corner and condition, load regulation with 1 mV to spare at ss, -40 C. The quiescent current is 6.42 uA to 9.49 uA over the grid. It follows from Ib, which must be near 1.6 uA so that MP3 can source 10 uA with 0.12 V across it at ss, 1.62 V, Vin = 1.5 V. At rest MP3 then carries 2 I1, about 4 uA, Ib flows from ``vdd`` through MP7 and MP9, and the reference and the copy branch draw the rest, all of which rises by about 1.5 between ss and ff with the resistor corner.
+
+Attempt c
+~~~~~~~~~
+
+Scheme c replaces the subtraction at ``w`` by a translinear loop. MN6/MN6C copy I1 at 1/20, MP8/MP9 fold the copy at 10 into the diode MN11 at ``dt``, and MN7 (drain ``w``, gate ``t``, source ``dt``) carries the MP7 current I7. MNT1 and MNT2 are stacked diodes fed by MPT from the reference gate ``e``. The loop VGS(MNT1) + VGS(MNT2) = VGS(MN11) + VGS(MN7) holds (I1/k + I7) I7 near It^2 in weak inversion, so the push rises as I1 falls and is bounded near m It. MP3 is 20 fingers of 2/0.3 and MP7 one finger of 1/0.3. The reference, MN12 and CD are those of scheme b, and the replica loop has 10 units of 14x14 from ``g`` to ``in`` and one 2x2 unit each for CYI and CGG.
+
+.. list-table:: Attempt c on the schematic
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - conditions outside
+   * - quiescent_current
+     - at most 6 uA
+     - 7.12 uA
+     - ff, 125 C, 1.98 V
+     - 5 of 27
+   * - follower_error
+     - at most 40 mV
+     - 17.8 mV
+     - ff, -40 C, 1.62 V
+     - 0 of 27
+   * - input_current
+     - at most 100 pA
+     - 3.14 pA
+     - ff, 27 C, 1.8 V
+     - 0 of 9
+   * - psrr
+     - at least 30 dB
+     - 13.8 dB
+     - ss, -40 C, 1.62 V, Vin 1.5 V
+     - 4 of 54
+   * - load_regulation
+     - at most 15 mV
+     - 2039 mV
+     - ss, -40 C, 1.62 V, Vin 1.5 V
+     - 54 of 54
+   * - bandwidth
+     - at least 1 MHz
+     - 0.752 MHz
+     - ss, -40 C, 1.62 V, Vin 1.5 V
+     - 3 of 54
+   * - stability
+     - at most 3 dB
+     - 39.4 dB, and 25 runs without a -3 dB point
+     - ss, 27 C, 1.98 V, Vin 1.5 V, IL +10 uA
+     - not judged (25 of 162 runs void)
+   * - startup
+     - at most 40 mV
+     - 18.0 mV
+     - ff, -40 C, 1.62 V, Vin 1.5 V
+     - 0 of 24
+   * - startup_bias
+     - 0.9 to 1.1
+     - 0.993
+     - ss, -40 C, 1.98 V, Vin 1.5 V
+     - 0 of 24
+
+The quiescent current and the error nearly hold, but the push gain of the product law grows as I1 falls, so the loop peaks up to 39.4 dB while sourcing 10 uA, and the output does not hold under the load at any condition.
+
+Choice
+~~~~~~
+
+Scheme b is chosen. It is the only attempt that holds the output under load, in the step, from the supply ramp and in every small-signal row at every corner, and its one miss is the quiescent current (9.49 uA against 6 uA). Attempt a misses five rows because the supply and the temperature set its current, and attempt c cannot hold the loop stable while it sources the load. The quiescent current of scheme b is tied to the push ceiling that load regulation needs, because the loop gain a m that keeps the peaking under 3 dB also fixes MP3's resting share of m Ib. A push whose ceiling grows with the load rather than with Ib, or a reference that tracks MP3's drive across the corners, is what the next attempt must find.
+
+Sizing of scheme b
+~~~~~~~~~~~~~~~~~~
+
+``size --scheme b`` takes three targets from the study: Ib = 1.6 uA, a push ceiling m Ib of 18 uA and a push-loop gain a m of 7.2. In the study's sizings of scheme b, which are not kept in the project, a m near 12 peaked 4 dB to 5 dB at ff, 125 C, 1.98 V, and 7.2 stayed under 3 dB. It sets m to the smallest whole number that reaches the ceiling (12), a to the loop gain over m (0.6), and the fold ratio to a over the copy ratio of MN6 (0.15, so MP9 has 4 fingers). The count of MN10 fingers is Ib over the unit current of the reference, which an ngspice operating point of the reference alone gives (16 fingers, 1.56 uA). The resting current of the push loop is then m Ib / (2 + m a) = 2.03 uA.
+
+MP3 works with 0.12 V across it at VDD = 1.62 V and Vin = 1.5 V. The tool estimates its current there from a 10 um finger of the pfet table at L = 0.5 um and the same current per width, held at the VSG that the MP7 diode takes. The ratio to its saturated current is 0.823 at ss, -40 C, 0.818 at ff, -40 C and 0.811 at ss, 125 C (notes ``push_*`` in ``designs/bdfvf.toml``), so the ceiling at that point is about 15.2 uA, above the 10 uA of the load plus the core.
+
+Mismatch of the block
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch samples at each corner, -40 C and 125 C, 1.62 V and 1.98 V, on the schematic of the block (``signoff run signoff/bdfvf.toml``). Each sample gives the largest \|Vout - Vin\| over the input range.
+
+.. list-table:: Worst \|Vout - Vin\| over Vin of each sample, 30 fixed seeds per condition
+   :header-rows: 1
+
+   * - condition
+     - mean (mV)
+     - sigma (mV)
+     - mean plus 3 sigma (mV)
+     - note
+   * - ss, -40 C, 1.62 V
+     - 7.88
+     - 4.60
+     - 21.7
+     - 28 clean samples; with samples 5 and 11, 9.26, 7.31 and 31.2
+   * - ss, -40 C, 1.98 V
+     - 7.74
+     - 4.38
+     - 20.9
+     - 
+   * - ss, 125 C, 1.62 V
+     - 9.76
+     - 4.16
+     - 22.2
+     - 
+   * - ss, 125 C, 1.98 V
+     - 9.49
+     - 4.16
+     - 22.0
+     - 
+   * - tt, -40 C, 1.62 V
+     - 9.05
+     - 5.18
+     - 24.6
+     - 
+   * - tt, -40 C, 1.98 V
+     - 8.25
+     - 4.56
+     - 21.9
+     - 
+   * - tt, 125 C, 1.62 V
+     - 10.68
+     - 4.15
+     - 23.1
+     - 
+   * - tt, 125 C, 1.98 V
+     - 10.40
+     - 4.14
+     - 22.8
+     - 
+   * - ff, -40 C, 1.62 V
+     - 9.39
+     - 4.81
+     - 23.8
+     - 
+   * - ff, -40 C, 1.98 V
+     - 9.02
+     - 4.66
+     - 23.0
+     - 
+   * - ff, 125 C, 1.62 V
+     - 12.35
+     - 4.13
+     - 24.7
+     - 
+   * - ff, 125 C, 1.98 V
+     - 12.06
+     - 4.12
+     - 24.4
+     - 
+
+At ss, -40 C, 1.62 V two samples reach no clean operating point. ngspice's gmin and source stepping fail inside the res_xhigh_po model (sample 5 stops on an overflow and is void), and the transient fallback leaves the well of MP1 forward-biased, with 0.48 uA and 1.37 uA into ``in``. Without them the row would hold everywhere, with 24.7 mV at worst, and the item stays open in ``signoff/pending``.
+
+The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 4.1 mV to 5.2 mV here. The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so the block figure may lie a little above the prediction, as it does.
+
 Benches
 -------
 
-The benches are plain ngspice decks in ``benches/``. Each instantiates the block as ``xdut in out vdd vss bdfvf``, takes ``{vdd}``, ``{vin}``, ``{il}`` and the temperature from signoff, and prints the figures that the rows name. Every bench sets ``.nodeset v(xdut.r)=0.6`` on the top of the reference resistor, because the voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body.
+The benches are plain ngspice decks in ``benches/``. Each instantiates the block as ``xdut in out vdd vss bdfvf``, takes ``{vdd}``, ``{vin}``, ``{il}`` and the temperature from signoff, and prints the figures that the rows name. Every bench starts the solution of the reference near its intended state with ``.nodeset`` on ``r`` (the top of the resistor), ``d`` and ``e``, because the voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body. The ``dc`` bench solves one operating point per input level rather than a DC sweep, because the sweep restarts its solution at every point under signoff's compatibility mode and then can land in a state whose currents do not balance.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +647,7 @@ The benches are plain ngspice decks in ``benches/``. Each instantiates the block
      - analysis
      - prints
    * - ``dc``
-     - DC sweep of Vin from 1.1 V to 1.5 V in 50 mV steps at no load
+     - one operating point for each Vin from 1.1 V to 1.5 V in 50 mV steps, at no load
      - ``iq_ua`` (largest supply current), ``error_mv`` (largest \|Vout - Vin\|), ``iin_pa`` (largest \|current into in\|)
    * - ``psrr``
      - AC from ``vdd`` at ``{vin}``, 1 Hz to 100 kHz

@@ -48,7 +48,7 @@ Plan review
    * - L3
      - A constant-gm reference without start-up solves in .op but stays dead after a supply ramp.
      - high
-     - A ``startup`` bench from a VDD ramp with every node at 0 V, and the ``startup_removed`` fault, which leaves the start-up device MNS2 of the reference out of the netlist writer.
+     - A ``startup`` bench from a VDD ramp with every node at 0 V, and the ``startup_removed`` fault, which leaves the start-up device MPS of the reference out of the netlist writer.
      - ``startup`` bench in ``signoff run``; fault ``startup_removed``; both rows still open (``bdfvf:spec:startup``, ``bdfvf:spec:startup_bias``, ``bdfvf:faults:startup_removed``)
    * - L5
      - ngspice reports a singular matrix and failed stepping, exits 0 and prints a voltage. A guard-ring check that finds no devices passes.

@@ -199,3 +199,17 @@ def test_size_command_with_an_unknown_scheme_exits_2(capsys):
 
     assert cli.main(["size", "--scheme", "nosuchscheme", "--out", "/nonexistent/x.toml"]) == 2
     assert "unknown bias scheme" in capsys.readouterr().err
+
+
+def test_iref_segments_form_one_chain(tmp_path):
+    sizing = loaded(tmp_path, "b")
+    sizing["iref"]["segments"] = 3
+    lines = [line for line in netlist.cell_lines(netlist.TOP, sizing) if line.endswith(" iref_resistor")]
+    assert [line.split()[1:4] for line in lines] == [["r", "r_1", "vss"], ["r_1", "r_2", "vss"], ["r_2", "vss", "vss"]]
+
+
+def test_iref_without_segments_fails(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text(bdfvf.text(sizing_of("b"), "test").replace("[iref]\n", "[iref]\nsegments = 0\n").replace("segments = 1\n", ""))
+    with pytest.raises(design.DesignError, match="no segments"):
+        design.load(path)
