@@ -1,7 +1,7 @@
 Class-AB bulk-driven flipped voltage follower
 =============================================
 
-The block is the class-AB bulk-driven flipped voltage follower (BDFVF) of "Bulk-Driven Flipped Voltage Follower" (Haga and Kale), section III and Fig. 4. MP1 takes the input on its bulk, MP2 is its replica diode, MN4 takes the sink current and MN5 mirrors it into the replica branch. MP1 and MP2 share gate and source, so the output follows the input when the two branches carry equal currents. This document covers the central cells, which are the same whatever bias scheme is chosen later.
+The block is the class-AB bulk-driven flipped voltage follower (BDFVF) of "Bulk-Driven Flipped Voltage Follower" (Haga and Kale), section III and Fig. 4. MP1 takes the input on its bulk, MP2 is its replica diode, MN4 takes the sink current and MN5 mirrors it into the replica branch. MP1 and MP2 share gate and source, so the output follows the input when the two branches carry equal currents. The core and the central cells are described first, then the whole block with the bias that the bias study chose, and the benches that hold it to the specification.
 
 Core
 ----
@@ -382,7 +382,7 @@ MP3 (two fingers of 7/0.5) has its gate on ``yt``, the drain of MP1C, and a res_
      - 3 of 27
    * - input_current
      - at most 100 pA
-     - 2.95 pA
+     - 2.94 pA
      - ff, 27 C, 1.62 V
      - 0 of 9
    * - psrr
@@ -443,9 +443,9 @@ Scheme b is the block as described under Whole block. Its figures come from ``si
      - 0 of 27
    * - follower_error_mc
      - at most 40 mV
-     - MCWORST
-     - MCWHERE
-     - MCOUT
+     - 24.7 mV (mean plus 3 sigma of 30 samples)
+     - ff, 125 C, 1.62 V
+     - 0 of 12
    * - input_current
      - at most 100 pA
      - 3.14 pA
@@ -560,7 +560,7 @@ MP3 works with 0.12 V across it at VDD = 1.62 V and Vin = 1.5 V. The tool estima
 Mismatch of the block
 ~~~~~~~~~~~~~~~~~~~~~
 
-The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch samples at each corner, -40 C and 125 C, 1.62 V and 1.98 V, on the schematic of the block (``signoff run signoff/bdfvf.toml``). Each sample gives the largest \|Vout - Vin\| over the input range.
+The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch samples at each corner, -40 C and 125 C, 1.62 V and 1.98 V, on the schematic of the block (``signoff run signoff/bdfvf.toml``). Each sample gives the largest \|Vout - Vin\| over the input range, and the row holds at every condition, with 24.7 mV at worst against 40 mV.
 
 .. list-table:: Worst \|Vout - Vin\| over Vin of each sample, 30 fixed seeds per condition
    :header-rows: 1
@@ -569,71 +569,56 @@ The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch sa
      - mean (mV)
      - sigma (mV)
      - mean plus 3 sigma (mV)
-     - note
    * - ss, -40 C, 1.62 V
-     - 7.88
-     - 4.60
-     - 21.7
-     - 28 clean samples; with samples 5 and 11, 9.26, 7.31 and 31.2
+     - 8.02
+     - 4.53
+     - 21.6
    * - ss, -40 C, 1.98 V
-     - 7.74
-     - 4.38
-     - 20.9
-     - 
+     - 7.72
+     - 4.36
+     - 20.8
    * - ss, 125 C, 1.62 V
-     - 9.76
+     - 9.78
      - 4.16
      - 22.2
-     - 
    * - ss, 125 C, 1.98 V
-     - 9.49
-     - 4.16
-     - 22.0
-     - 
-   * - tt, -40 C, 1.62 V
-     - 9.05
-     - 5.18
-     - 24.6
-     - 
-   * - tt, -40 C, 1.98 V
-     - 8.25
-     - 4.56
-     - 21.9
-     - 
-   * - tt, 125 C, 1.62 V
-     - 10.68
-     - 4.15
-     - 23.1
-     - 
-   * - tt, 125 C, 1.98 V
-     - 10.40
+     - 9.60
      - 4.14
-     - 22.8
-     - 
+     - 22.0
+   * - tt, -40 C, 1.62 V
+     - 8.56
+     - 4.72
+     - 22.7
+   * - tt, -40 C, 1.98 V
+     - 8.23
+     - 4.53
+     - 21.8
+   * - tt, 125 C, 1.62 V
+     - 10.71
+     - 4.14
+     - 23.1
+   * - tt, 125 C, 1.98 V
+     - 10.54
+     - 4.12
+     - 22.9
    * - ff, -40 C, 1.62 V
      - 9.39
-     - 4.81
+     - 4.82
      - 23.8
-     - 
    * - ff, -40 C, 1.98 V
-     - 9.02
-     - 4.66
-     - 23.0
-     - 
+     - 9.00
+     - 4.63
+     - 22.9
    * - ff, 125 C, 1.62 V
-     - 12.35
-     - 4.13
-     - 24.7
-     - 
-   * - ff, 125 C, 1.98 V
-     - 12.06
+     - 12.39
      - 4.12
-     - 24.4
-     - 
+     - 24.7
+   * - ff, 125 C, 1.98 V
+     - 12.20
+     - 4.10
+     - 24.5
 
-At ss, -40 C, 1.62 V two samples reach no clean operating point. ngspice's gmin and source stepping fail inside the res_xhigh_po model (sample 5 stops on an overflow and is void), and the transient fallback leaves the well of MP1 forward-biased, with 0.48 uA and 1.37 uA into ``in``. Without them the row would hold everywhere, with 24.7 mV at worst, and the item stays open in ``signoff/pending``.
-
-The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 4.1 mV to 5.2 mV here. The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so the block figure may lie a little above the prediction, as it does.
+The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 4.1 mV to 4.8 mV here. The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so the block's figure may lie a little above the prediction, as it does.
 
 Benches
 -------

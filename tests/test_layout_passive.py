@@ -174,3 +174,12 @@ def test_fixed_width_model_name():
     assert netlist.xhigh_line("R0", ("a", "b", "s"), 0.5, 17.5) == (
         "XR0 a b s sky130_fd_pr__res_xhigh_po w=0.5 l=17.5"
     )
+
+
+def test_unknown_cell_names_the_known_ones(capsys):
+    from blubuffersizer import cli
+
+    assert cli.main(["layout", "nosuchcell"]) == 2
+    error = capsys.readouterr().err
+    assert "no cell nosuchcell" in error
+    assert all(name in error for name in ("bdfvf_pair", "bdfvf_mirror", "bdfvf_load", "iref_resistor"))

@@ -38,8 +38,9 @@ def test_missing_raw_fails(tmp_path):
 
 
 def test_garbled_raw_fails():
-    with pytest.raises(spice.SpiceError):
-        spice.read_raw(CASES / "garbled.raw", ["out"])
+    # a raw header whose binary section stops after three bytes
+    with pytest.raises(spice.SpiceError, match="unreadable raw file"):
+        spice.read_raw(CASES / "garbled_raw.bin", ["out"])
 
 
 def test_missing_trace_fails(tmp_path):

@@ -12,7 +12,13 @@ BUILDERS = {
 }
 
 
+class CellError(ValueError):
+    pass
+
+
 def builder(name):
+    if name not in BUILDERS:
+        raise CellError(f"no cell {name}; the layout knows {', '.join(BUILDERS)}")
     return importlib.import_module(f"{__package__}.{BUILDERS[name]}").draw
 
 
