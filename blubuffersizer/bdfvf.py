@@ -14,6 +14,9 @@ VIN = 1.3
 # 0.35 um res_xhigh_po bodies, probed at this length
 PROBE_LENGTH = 20.0
 
+# cap_mim_m3_1 per area at tt, F/um2
+CAP_PER_UM2 = 2.0e-15
+
 
 class SizingError(ValueError):
     pass
@@ -101,9 +104,6 @@ def size_a(table_folder=tables.FOLDER, kit=None, i1=1.5e-6, miller=1.0e-12):
     }
 
 
-# cap_mim_m3_1 per area at tt, F/um2
-CAP_PER_UM2 = 2.0e-15
-
 # reference of schemes b and c, as the bias study left it
 REFERENCE = {
     "mpr1": (1.0, 4.0, 1),
@@ -148,23 +148,11 @@ def unit_current(folder=None, kit=None):
         f".temp {TEMP}",
         f"vdd vdd 0 {VDD}",
         "vss vss 0 0",
-        *(
-            f"xbody{index} {node} {after} vss sky130_fd_pr__res_xhigh_po_0p35 l={IREF_LENGTH:g}"
-            for index, (node, after) in enumerate(
-                zip(["r", *(f"r_{i}" for i in range(1, IREF_SEGMENTS))], [*(f"r_{i}" for i in range(1, IREF_SEGMENTS)), "vss"])
-            )
-        ),
+        *netlist.resistor_chain("r", "vss", IREF_SEGMENTS, f"{netlist.XHIGH}_0p35", f" l={IREF_LENGTH:g}"),
         ".nodeset v(r)=0.6",
     ]
-    sized = design.Device
     for name, (*nodes, kind) in netlist.REFERENCE.items():
-        w, l, fingers = REFERENCE[name]
-        model = netlist.PFET if kind.startswith("p") else netlist.NFET
-        device = sized(name, w, l, fingers)
-        if kind.endswith("-series"):
-            lines += netlist.series_lines(device, nodes, model)
-        else:
-            lines += netlist.mos_lines(device, nodes, model)
+        lines += netlist.device_lines(design.Device(name, *REFERENCE[name]), nodes, kind)
     w, l, _ = REFERENCE["mnb"]
     lines += [
         "vsink sink 0 0.5",

@@ -129,6 +129,18 @@ def series_lines(device, nodes, model):
     ]
 
 
+def device_lines(device, nodes, kind):
+    model = PFET if kind.startswith("p") else NFET
+    if kind.endswith("-series"):
+        return series_lines(device, nodes, model)
+    return mos_lines(device, nodes, model)
+
+
+def resistor_chain(top, bottom, segments, cell, params=""):
+    ends = [top, *(f"{top}_{index}" for index in range(1, segments)), bottom]
+    return [f"xiref{index} {ends[index]} {ends[index + 1]} vss {cell}{params}" for index in range(segments)]
+
+
 def mos_lines(device, nodes, model):
     # one instance per finger, as the layout draws and extracts them
     return [
@@ -163,17 +175,11 @@ def top_lines(sizing):
 
     # iref bodies in series
     top, bottom = scheme["resistor"]
-    segments = sizing["iref"].get("segments", 1)
-    ends = [top, *(f"{top}_{index}" for index in range(1, segments)), bottom]
-    lines += [f"xiref{index} {ends[index]} {ends[index + 1]} vss iref_resistor" for index in range(segments)]
+    lines += resistor_chain(top, bottom, sizing["iref"].get("segments", 1), "iref_resistor")
     for name, (*nodes, kind) in scheme["mos"].items():
         if name not in devices:
             raise NetlistError(f"scheme {sizing['scheme']} needs device {name}, which the sizing lacks")
-        model = PFET if kind.startswith("p") else NFET
-        if kind.endswith("-series"):
-            lines += series_lines(devices[name], nodes, model)
-        else:
-            lines += mos_lines(devices[name], nodes, model)
+        lines += device_lines(devices[name], nodes, kind)
     for name, nodes in scheme["caps"].items():
         if name not in sizing["caps"]:
             raise NetlistError(f"scheme {sizing['scheme']} needs capacitor {name}, which the sizing lacks")
