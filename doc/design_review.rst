@@ -84,8 +84,8 @@ Second reading
      - covered by
    * - 1
      - The ``ac`` bench runs only at IL = 0 and the ``load`` bench is a DC sweep, so a loop that oscillates while sinking part of the load passes every row.
-     - Not built yet. The rule is written under Benches in the design document.
-     - ``bdfvf:spec:load_regulation``, ``bdfvf:spec:stability``
+     - Built. The ``ac`` bench draws ``{il}`` from the output and the ``stability`` row holds at -10 uA, 0 and +10 uA on the schematic (1.68 dB at worst). The ``load`` bench steps the load from -10 uA to +10 uA in a transient and counts the excursion from 15 us after the edge (14.0 mV at worst). A first cut of the block passed every small-signal row and failed that step, because its reference rang.
+     - ``ac`` and ``load`` benches in ``signoff run``; the extracted rows wait for the layout (``bdfvf:spec:load_regulation``, ``bdfvf:spec:stability``)
    * - 2
      - The binding retention rows pass with the pass gate never closed, because the rail holds its charge for 16 fast cycles.
      - Not built yet. The rule is written under Retention in the design document.
@@ -94,3 +94,35 @@ Second reading
      - With MN4 diode-connected by a gate-drain strap its drain sits at VGS4, about 0.3 V above the drain of MN5, so the drain-match gate cannot be met.
      - Held for the plan and fixed. MN4 and MN5 carry cascodes, MN4's gate is tied to the drain of its cascode, and that link is what the ``mn4_diode_open`` faults remove.
      - gate command (drain and headroom figures); ``mn4_diode_open_lvs`` fault
+
+Review of steps 3 and 4
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - failing case
+     - outcome
+     - covered by
+   * - S1
+     - Iq and the bandwidth both scale with the reference, and the load is larger at cap high with Magic's plates, so a reference that moves 2.25 times cannot give 6 uA at the fast hot end and 1 MHz at the slow cold end.
+     - The bandwidth holds on the schematic with 2.24 MHz at worst, at cap high. The quiescent current does not hold (9.49 uA at ff, 125 C, 1.98 V), because the Ib that the push ceiling needs sets it.
+     - bias study in the design document; ``bdfvf:spec:quiescent_current/schematic``; the extracted rows wait for the layout (``unbuilt:layout:bdfvf``)
+   * - S2
+     - MP3 has 0.12 V across it at VDD = 1.62 V and Vin = 1.5 V, so a push sized at saturation cannot source 10 uA there.
+     - The sizing estimates MP3's current at that point from the pfet table (ratios 0.81 to 0.82 of saturation) and sets the ceiling at 18 uA. Load regulation holds on the schematic with 14.0 mV at ss, -40 C, 1.62 V, Vin = 1.5 V.
+     - ``load_regulation`` row on the schematic in ``signoff run``; notes ``push_*`` in ``designs/bdfvf.toml``
+   * - S3
+     - If a connection of ``y`` lands on the drain side of MN4C's tie, the MN4 fault leaves the gate line floating and ngspice voids the run, or the cut is rejoined.
+     - Not built yet. The block is not laid out.
+     - ``unbuilt:layout:bdfvf``, ``unbuilt:fault:mn4_diode_open_load``
+   * - S4
+     - The ``startup`` row reads only the error after 200 us, which a reference that starts at a few percent of its current still passes.
+     - The ``startup`` bench prints ``bias_ratio``, and the ``startup_bias`` row holds on the schematic (0.967 to 1.033). The ``startup_removed`` fault, which leaves MPS out, breaks the ``startup`` row on the schematic.
+     - ``startup`` bench and fault ``startup_removed`` in ``signoff run``
+   * - S5
+     - The run prices come from small schematics, and the extracted block with its faults may not fit 60 minutes on 2 cores.
+     - Not built yet. The budget is to be rebuilt from extracted runs once the block is laid out.
+     - ``unbuilt:layout:bdfvf``; ``.ci/run`` step times
