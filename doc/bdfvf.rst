@@ -620,6 +620,29 @@ The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch sa
 
 The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 4.1 mV to 4.8 mV here. The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so the block's figure may lie a little above the prediction, as it does.
 
+Faults on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Two planted faults of the block are judged on the schematic until the block is laid out. Each is a patch in ``tests/faults/`` that signoff applies to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - row it must break
+     - figure with the fault (limit)
+   * - ``mp2_half_width``
+     - MP2 and MP2C, which share diffusion, at 5 um per finger in ``designs/bdfvf.toml``, which the netlist writer and the layout both read
+     - ``follower_error``
+     - 117.9 mV to 153.2 mV over the 27 conditions (at most 40 mV)
+   * - ``startup_removed``
+     - MPS left out of the netlist writer
+     - ``startup``
+     - above 40 mV at 12 of the 24 conditions, all of them at -40 C, up to 1264 mV at ss, -40 C, 1.62 V, Vin 1.5 V (at most 40 mV); at 125 C leakage starts the cell
+
+The figure of ``mp2_half_width`` comes from the ``dc`` bench on the patched sizing with ``signoff sim --schematic --samples 0``, with clean ngspice logs. That of ``startup_removed`` comes from the ``startup`` bench on the patched netlist the same way. At two conditions the operating point before the ramp needed ngspice's transient fallback after source stepping failed, which moves only ``bias_ratio``, and the error after the ramp comes from the transient, which ran clean.
+
 Benches
 -------
 
