@@ -355,7 +355,7 @@ The unit current into one MNB-sized sink is 97.4 nA at tt, 27 C, 1.8 V (``python
 Bias study
 ----------
 
-The paper's Fig. 4 drives MP3 from ``y``, which leaves the quiescent current to the supply and the temperature. Three schemes were sized by the tool and run on the schematic at every corner and condition of the binding rows. Each attempt is written by ``python -m blubuffersizer size --scheme X --out designs/attempts/X.toml`` (scheme b is ``designs/bdfvf.toml``), its netlists by ``python -m blubuffersizer --design designs/attempts/X.toml netlist --folder build/attempts/X``, and each bench by ``signoff sim signoff/bdfvf.toml BENCH --schematic --samples 0 -D cells=build/attempts/X``. The tables give the worst figure of each row over all its conditions and where it falls. Attempt a has no node ``r``, so ngspice ignores the benches' ``.nodeset`` there.
+The paper's Fig. 4 drives MP3 from ``y``, which leaves the quiescent current to the supply and the temperature. Three schemes were sized by the tool and run on the schematic at every corner and condition of the binding rows. Each attempt is written by ``python -m blubuffersizer size --scheme X --out designs/attempts/X.toml`` (scheme b is ``designs/bdfvf.toml``), its netlists by ``python -m blubuffersizer --design designs/attempts/X.toml netlist --folder build/attempts/X``, and each bench by ``signoff sim signoff/bdfvf.toml BENCH --schematic --samples 0 -D cells=build/attempts/X``. The tables give the worst figure of each row over all its conditions and where it falls. Attempt a has no nodes ``r``, ``d`` and ``e``, so ngspice ignores the benches' ``.nodeset`` there.
 
 Attempt a
 ~~~~~~~~~
