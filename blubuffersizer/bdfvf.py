@@ -60,7 +60,8 @@ def mos(w, l, fingers):
 def gate_voltage(table, device, current, vds=None, vbs=0.0):
     """VGS (magnitude) at which the fingers of a device carry current, by bisection on the table."""
     low, high = 0.0, 1.8
-    if table.at(device["l"], device["w"], table.sign * high, table.sign * (vds or high), vbs, device["fingers"])["id"] < current:
+    widest = high if vds is None else max(vds, float(tables.VDS[0]))
+    if table.at(device["l"], device["w"], table.sign * high, table.sign * widest, vbs, device["fingers"])["id"] < current:
         raise SizingError(f"{device} cannot carry {current:g} A within 1.8 V")
     for _ in range(60):
         middle = (low + high) / 2
