@@ -1,33 +1,44 @@
 dc bench of the class-AB BDFVF: input from 1.1 V to 1.5 V at no load
 vdd vdd 0 {vdd}
 vss vss 0 0
-vin in 0 1.3
+.param level=1.3
+vin in 0 {level}
 xdut in out vdd vss bdfvf
 
 * the voltage coefficient of res_xhigh_po admits a second operating point
 * with kilovolts on the body, and the reference has states that do not
-* balance, so its solution starts near the intended one
-.nodeset v(xdut.r)=0.7 v(xdut.d)=0.9 v(xdut.e)=0.6
+* balance, so every solution starts near the intended one. The estimates
+* are straight-line fits over temperature to the schematic's operating
+* points at every corner, and tn is set to the run's temperature before
+* the first solution. Without them the extracted block needs gmin stepping
+* at every solution
+.param tn=27
+.nodeset v(out)={level} v(xdut.g)={level-0.865+0.0025*(tn+40)} v(xdut.y)={0.645-0.00065*(tn+40)}
++ v(xdut.w)={vdd-1.09+0.00188*(tn+40)} v(xdut.f)={vdd-1.05+0.00188*(tn+40)} v(xdut.nb)={0.6-0.00079*(tn+40)}
++ v(xdut.r)=0.76 v(xdut.d)=0.9 v(xdut.e)={vdd-1.145+0.00158*(tn+40)}
 
 * the n-well of MP1 to the substrate, from the drawn well of bdfvf_pair,
 * with the kit's diode model, because neither the MOS models nor the
 * extraction hold it
-xwell vss in sky130_fd_pr__model__parasitic__diode_pd2nw area=1141.1 perim=142.3
+xwell vss in sky130_fd_pr__model__parasitic__diode_pd2nw area=1053.2 perim=135.1
 
-* gmin sits across every junction of the 152 fingers on the MP1 well and
+* gmin sits across every junction of the 38 fingers on the MP1 well and
 * would pass about 1 pA each, far above their leakage
 .option gmin=1e-15
 
 .control
 set num_threads=1
+alterparam tn = $temp
 
 * one operating point per input level, because a DC sweep restarts its
-* solution at every point here and can land in a state that does not balance
+* solution at every point here and can land in a state that does not balance;
+* reset takes the new level into the estimates
 set iq_worst = 0
 set error_worst = 0
 set iin_worst = 0
 foreach level 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5
-  alter vin dc = $level
+  alterparam level = $level
+  reset
   op
   let iq = -i(vdd) * 1e6
   let error = abs(v(out) - v(in)) * 1e3

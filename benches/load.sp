@@ -1,38 +1,44 @@
-load bench of the class-AB BDFVF: DC load from -10 uA to +10 uA, then a step across it
+load bench of the class-AB BDFVF: a step from -10 uA to +10 uA, then a slow sweep back
 vdd vdd 0 {vdd}
 vss vss 0 0
 vin in 0 {vin}
-iload out 0 dc 0 pwl(0 -10u 20u -10u 20.1u 10u)
+iload out 0 dc 0 pwl(0 0 2u -10u 10u -10u 10.1u 10u 30u 10u 70u -10u 75u -10u)
 xdut in out vdd vss bdfvf
 
 * the voltage coefficient of res_xhigh_po admits a second operating point
 * with kilovolts on the body, and the reference has states that do not
-* balance, so its solution starts near the intended one
-.nodeset v(xdut.r)=0.7 v(xdut.d)=0.9 v(xdut.e)=0.6
+* balance, so every solution starts near the intended one. The estimates
+* are straight-line fits over temperature to the schematic's operating
+* points at every corner, and tn is set to the run's temperature before
+* the first solution. Without them the extracted block needs gmin stepping
+* at every solution
+.param tn=27
+.nodeset v(out)={vin} v(xdut.g)={vin-0.865+0.0025*(tn+40)} v(xdut.y)={0.645-0.00065*(tn+40)}
++ v(xdut.w)={vdd-1.09+0.00188*(tn+40)} v(xdut.f)={vdd-1.05+0.00188*(tn+40)} v(xdut.nb)={0.6-0.00079*(tn+40)}
++ v(xdut.r)=0.76 v(xdut.d)=0.9 v(xdut.e)={vdd-1.145+0.00158*(tn+40)}
 
 .control
 set num_threads=1
+alterparam tn = $temp
+reset
 op
 let rest = v(out)
 set rest = "$&rest"
 
-* fine steps near the top, where MP3 leaves saturation
-dc iload -10u 8u 1u
-let shift = vecmax(abs(v(out) - $rest))
-set shift_low = "$&shift"
-dc iload 8u 10.001u 0.25u
-let shift = vecmax(abs(v(out) - $rest))
-set shift_high = "$&shift"
-
-* the step, judged from 15 us after the edge
-tran 100n 60u
-meas tran settled_min min v(out) from=35u to=60u
-meas tran settled_max max v(out) from=35u to=60u
+* the step is judged from 15 us after its edge, and the ramp from +10 uA
+* back to -10 uA stands in for a DC sweep: every DC point of the extracted
+* block is a fresh solution in this simulator mode, and the ramp is slow
+* beside the push loop
+tran 200n 75u
+meas tran settled_min min v(out) from=25u to=30u
+meas tran settled_max max v(out) from=25u to=30u
+meas tran swept_min min v(out) from=30u to=75u
+meas tran swept_max max v(out) from=30u to=75u
 let candidates = vector(4)
-let candidates[0] = $shift_low
-let candidates[1] = $shift_high
-let candidates[2] = abs(settled_min - $rest)
-let candidates[3] = abs(settled_max - $rest)
+let candidates[0] = abs(settled_min - $rest)
+let candidates[1] = abs(settled_max - $rest)
+let candidates[2] = abs(swept_min - $rest)
+let candidates[3] = abs(swept_max - $rest)
 let reg_mv = vecmax(candidates) * 1e3
 print reg_mv
 .endc

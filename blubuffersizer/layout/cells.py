@@ -9,6 +9,7 @@ BUILDERS = {
     "bdfvf_mirror": "mirror",
     "bdfvf_load": "load",
     "iref_resistor": "resistor",
+    "bdfvf": "block",
 }
 
 

@@ -45,6 +45,11 @@ def diode_strap(cell, drain, gate, low, high):
 
 
 def draw(sizing):
+    return build(sizing)[0]
+
+
+def build(sizing):
+    """The mirror's library and the boxes that a block connects to."""
     found = devices(sizing)
     bottom, top = mirror_rows(found)
     width = max(bottom.width, top.width)
@@ -87,4 +92,5 @@ def draw(sizing):
     pin(cell, "met3", "y", *spines["gate"])
     pin(cell, "met3", "g", *spines["g"])
     pin(cell, "met1", "vss", inner[0] - rings.RING, inner[1], inner[0], inner[3])
-    return library
+    boxes = {"y": spines["gate"], "g": spines["g"], "inner": inner}
+    return library, boxes

@@ -116,6 +116,11 @@ def draw_well(cell, rows, dx):
 
 
 def draw(sizing):
+    return build(sizing)[0]
+
+
+def build(sizing):
+    """The pair's library and the boxes that a block connects to."""
     pairs = devices(sizing)
     count = row_count(pairs)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -161,4 +166,12 @@ def draw(sizing):
     ring = first["inner"]
     pin(cell, "met1", "in", ring[0] - rings.RING, ring[1], ring[0], ring[3])
     pin(cell, "met1", "vss", guard[0] - rings.RING, guard[1], guard[0], guard[3])
-    return library
+    boxes = {
+        "out": (source[0][0], top, source[1][2], top + BAR),
+        "g": bar,
+        "g_spine": second["spines"]["gate"],
+        "y": first["spines"]["drain"],
+        "in": (ring[0] - rings.RING, ring[1], ring[0], ring[3]),
+        "guard": guard,
+    }
+    return library, boxes

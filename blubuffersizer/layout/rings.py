@@ -4,6 +4,10 @@ from .mos import IMPLANT_MARGIN, LICON, LICON_SPACE, MCON, MCON_SPACE
 RING = 0.41
 WELL_MARGIN = 0.18
 
+# every fourth cut along a side: a ring carries no current, and each cut
+# adds nodes to the substrate mesh of the R/C extraction
+STRIDE = 4
+
 IMPLANTS = {"n": "nsdm", "p": "psdm"}
 
 
@@ -46,7 +50,7 @@ def tap_ring(cell, kind, x0, y0, x1, y1, width=RING):
             else:
                 along = cut_positions(low, high, size, space, space)
                 across = cut_positions(left, right, size, space, 0.0)
-            for a in along:
+            for a in along[::STRIDE]:
                 for b in across:
                     if horizontal:
                         rect(cell, name, a, b, a + size, b + size)
