@@ -97,6 +97,26 @@ def command_size(args):
     return 0
 
 
+def command_ringcheck(args):
+    from . import ringcheck
+
+    try:
+        text, verdict = ringcheck.report(ringcheck.run(args.gds, args.netlist))
+    except ringcheck.RingCheckError as error:
+        print(f"RING FAIL: {error}")
+        return 2
+    print(text)
+    return 0 if verdict else 1
+
+
+def command_plots(args):
+    from . import plots
+
+    for path in plots.build(args.out, args.folder, kit=args.kit):
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blubuffersizer")
     parser.add_argument("--design", default=str(design.DEFAULT), help="sizing TOML file")
@@ -133,6 +153,14 @@ def main(argv=None):
     size.add_argument("--folder", default=tables_folder, help="table folder")
     size.add_argument("--out", default=str(ROOT / "designs" / "bdfvf.toml"), help="sizing TOML to write")
     size.set_defaults(run=command_size)
+    ring = commands.add_parser("ringcheck", help="check the substrate guard ring of a GDS against its netlist")
+    ring.add_argument("gds", help="GDS of the block")
+    ring.add_argument("netlist", help="SPICE netlist of the block; its subcircuits are read from the same folder")
+    ring.set_defaults(run=command_ringcheck)
+    figures = commands.add_parser("plots", help="chart the transfer and the load step, schematic beside extracted")
+    figures.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNG and CSV files (default doc)")
+    figures.add_argument("--folder", default=str(ROOT / "build" / "plots"), help="run folder (default build/plots)")
+    figures.set_defaults(run=command_plots)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
