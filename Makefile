@@ -5,7 +5,7 @@ DESIGN = designs/bdfvf.toml
 
 TABLES = build/tables/pfet_tt_27.npz
 
-.PHONY: all build sizing netlists layouts tables fit gate check test signoff clean
+.PHONY: all build sizing netlists layouts ringcheck tables fit gate check test signoff clean
 
 all: build gate check
 
@@ -15,7 +15,7 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-build: tables sizing netlists layouts
+build: tables sizing netlists layouts ringcheck
 
 # the block from the tables; the attempts of the bias study beside it
 sizing: $(TABLES)
@@ -29,6 +29,10 @@ netlists: $(VENV)/installed sizing
 layouts: $(VENV)/installed sizing
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) layout
 
+# the substrate guard ring of the block, against its netlist
+ringcheck: netlists layouts
+	$(PYTHON) -m blubuffersizer ringcheck build/gds/bdfvf.gds cells/bdfvf.spice
+
 tables: $(TABLES)
 
 $(TABLES): $(VENV)/installed blubuffersizer/tables.py blubuffersizer/wells.py
@@ -37,11 +41,12 @@ $(TABLES): $(VENV)/installed blubuffersizer/tables.py blubuffersizer/wells.py
 fit: $(TABLES)
 	$(PYTHON) -m blubuffersizer fit
 
+# the tables scale only over the core's finger widths
 check: $(TABLES)
-	$(PYTHON) -m blubuffersizer --design $(DESIGN) check
+	$(PYTHON) -m blubuffersizer --design designs/core.toml check
 
 gate: $(VENV)/installed
-	$(PYTHON) -m blubuffersizer --design $(DESIGN) gate
+	$(PYTHON) -m blubuffersizer --design designs/core.toml gate
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

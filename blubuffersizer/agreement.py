@@ -145,7 +145,7 @@ def bulk_rows(sizing, op, table, folder, kit=None):
     return rows
 
 
-def run(sizing_path=design.DEFAULT, folder=None, table_folder=tables.FOLDER, kit=None):
+def run(sizing_path=design.CORE, folder=None, table_folder=tables.FOLDER, kit=None):
     sizing = design.load(sizing_path)
     folder = Path(folder or ROOT / "build" / "agreement")
     loaded = {kind: tables.load(kind, CORNER, TEMP, table_folder) for kind in ("pfet", "nfet")}

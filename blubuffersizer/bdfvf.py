@@ -3,7 +3,7 @@ from pathlib import Path
 
 from . import ROOT, design, spice, tables
 
-CORE = ROOT / "designs" / "core.toml"
+CORE = design.CORE
 
 # nominal point of every sizing
 CORNER = "tt"
@@ -72,11 +72,28 @@ def gate_voltage(table, device, current, vds=None, vbs=0.0):
     return (low + high) / 2
 
 
+# the pair is drawn in fingers four times as wide as the core's, which keeps
+# its width and quarters the instances that the extracted block must solve;
+# the core stays in the band where the tables scale
+PAIR = ("mp1", "mp1c", "mp2", "mp2c")
+PAIR_FINGER = 40.0
+
+
+def refold(device, width):
+    total = device["w"] * device["fingers"]
+    fingers = round(total / width)
+    if fingers < 1 or abs(fingers * width - total) > 1e-6:
+        raise SizingError(f"{total:g} um of gate does not fold into fingers of {width:g} um")
+    return mos(width, device["l"], fingers)
+
+
 def core_devices(path=CORE):
     sizing = design.load(path)
     devices = {
         name: mos(device.w, device.l, device.fingers) for name, device in sizing["devices"].items()
     }
+    for name in PAIR:
+        devices[name] = refold(devices[name], PAIR_FINGER)
     return devices, sizing["load"]
 
 
@@ -129,6 +146,9 @@ DAMPING = {
     "cyi": {"w": 15.6, "l": 15.6, "units": 1},
     "cgg": {"w": 10.0, "l": 10.0, "units": 1},
 }
+
+# y to out against the coupling in the drawn pair (scheme b, extracted block)
+FEEDBACK = {"cyo": {"w": 14.0, "l": 14.0, "units": 1}}
 
 # dominant pole of the reference loop at d
 REFERENCE_CAPS = {"cd": {"w": 14.0, "l": 14.0, "units": 5}}
@@ -219,7 +239,7 @@ def size_b(table_folder=tables.FOLDER, kit=None, ib=1.6e-6, ceiling=18e-6, loop_
     return {
         "scheme": "b",
         "devices": devices,
-        "caps": {name: dict(cap) for name, cap in {**DAMPING, **REFERENCE_CAPS}.items()},
+        "caps": {name: dict(cap) for name, cap in {**DAMPING, **FEEDBACK, **REFERENCE_CAPS}.items()},
         "load": load,
         "iref": {"w": 0.35, "l": IREF_LENGTH, "segments": IREF_SEGMENTS},
         "notes": {

@@ -5,6 +5,7 @@ from pathlib import Path
 from . import ROOT
 
 DEFAULT = ROOT / "designs" / "bdfvf.toml"
+CORE = ROOT / "designs" / "core.toml"
 
 
 @dataclass(frozen=True)

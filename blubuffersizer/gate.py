@@ -190,7 +190,7 @@ def run_condition(sizing, sizing_path, condition, folder, constants, cells_folde
     return evaluate(base, shifted, sizing, constants)
 
 
-def run(sizing_path=design.DEFAULT, folder=None, conditions=CONDITIONS, cells_folder=None, kit=None):
+def run(sizing_path=design.CORE, folder=None, conditions=CONDITIONS, cells_folder=None, kit=None):
     sizing = design.load(sizing_path)
     folder = Path(folder or ROOT / "build" / "gate")
     constants = matching_constants(kit=kit)
@@ -230,7 +230,7 @@ def report(results, points=(0.1, 1.0, 2.0, 5.0, 8.0, 11.0)):
     return "\n".join(lines), verdict
 
 
-def monte_carlo(sizing_path=design.DEFAULT, condition=CONDITIONS[0], current=1e-6, samples=30, folder=None):
+def monte_carlo(sizing_path=design.CORE, condition=CONDITIONS[0], current=1e-6, samples=30, folder=None):
     """Output errors in mV of the core over fixed-seed mismatch samples of the kit."""
     folder = Path(folder or ROOT / "build" / "gate" / f"mc_{condition.name}")
     netlist.write_all(sizing_path, folder / "cells")

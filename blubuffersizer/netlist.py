@@ -63,6 +63,11 @@ PUSH = {
 }
 DAMPING = {"cgi": ("g", "in"), "cyi": ("y", "in"), "cgg": ("g", "vss")}
 
+# y to out in scheme b: the drawn pair couples x1 to y and x2 to g through
+# its finger metal, and without this the extracted block peaks 4.7 dB at
+# ff, 125 C, 1.98 V
+FEEDBACK = {"cyo": ("y", "out")}
+
 # bias, push and compensation of each scheme of the bias study: MOS devices
 # as drain gate source bulk and type, capacitors as top and bottom plate
 SCHEMES = {
@@ -82,7 +87,7 @@ SCHEMES = {
             "mn12": ("g", "nb", "vss", "vss", "n"),
             **REFERENCE,
         },
-        "caps": {**DAMPING, **REFERENCE_CAPS},
+        "caps": {**DAMPING, **FEEDBACK, **REFERENCE_CAPS},
     },
     "c": {
         "pair_y": "y",

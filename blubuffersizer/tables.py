@@ -20,7 +20,7 @@ W_REF = 10.0
 
 # finger widths that scale from W_REF; narrower fingers fall into other
 # model bins and move the threshold by their narrow-width terms
-W_BAND = (7.0, 40.0)
+W_BAND = (7.0, 15.0)
 
 # source and drain junctions drawn as the kit's xschem symbols size them
 DIFFUSION = 0.29

@@ -107,7 +107,7 @@ def test_deck_steps_every_finger_and_restores_it():
 
 @pytest.fixture(scope="module")
 def sized_core(tmp_path_factory):
-    return gate.run(design.DEFAULT, folder=tmp_path_factory.mktemp("gate"))
+    return gate.run(design.CORE, folder=tmp_path_factory.mktemp("gate"))
 
 
 @pytest.mark.parametrize("condition", [condition.name for condition in gate.CONDITIONS])
@@ -128,7 +128,7 @@ def test_sweep_covers_the_current_range(sized_core):
 def test_predicted_sigma_against_thirty_mismatch_samples(sized_core, tmp_path):
     condition = gate.CONDITIONS[0]
     (predicted,) = [p["sigma_mv"] for p in sized_core[condition.name] if abs(p["current_ua"] - 1.0) < 1e-3]
-    samples = gate.monte_carlo(design.DEFAULT, condition, 1e-6, 30, tmp_path / "mc")
+    samples = gate.monte_carlo(design.CORE, condition, 1e-6, 30, tmp_path / "mc")
     measured = statistics.stdev(samples)
     # 30 samples give the sigma to about 13 %, so this bound still catches a factor of 2
     assert 0.6 < measured / predicted < 1.6, (measured, predicted)

@@ -470,23 +470,32 @@ def jumper(top, one, two):
         mos.via1_stack(top, head[0], low, head[2], high)
 
 
+# capacitors left to right; a bottom plate on in joins its neighbour's, one
+# on vss is strapped up to the ring, and one on out drops to the channel
+CAPS = ("cgi", "cyi", "cyo", "cgg", "cd")
+
+
 def draw_caps(top, library, sizing, x, channel_low, below):
     """Compensation, reference and load capacitors in one row above the channel."""
-    caps = sizing["caps"]
-    order = [("cgi", "g", "in"), ("cyi", "y", "in"), ("cgg", "g", "vss"), ("cd", "d", "vss")]
-    units = [(name, caps[name], net, plate) for name, net, plate in order]
+    scheme = netlist.SCHEMES[sizing["scheme"]]["caps"]
+    units = [(name, sizing["caps"][name], *scheme[name]) for name in CAPS if name in scheme]
     units.append(("load", sizing["load"], "out", "vss"))
+    missing = set(scheme) - set(CAPS)
+    if missing:
+        raise BlockError(f"no place in the capacitor row for {', '.join(sorted(missing))}")
 
     # room for every track under the caps
     nets = {t.net for t in below} | {net for _, _, net, _ in units}
     channel_high = channel_low + len(nets) * TRACK_PITCH + CHANNEL_MARGIN
     y = snap(channel_high + PAD + PLATE_CLEAR + mim.MET3_ENCLOSURE)
 
-    plates = {"in": [], "vss": []}
+    plates = {"in": [], "vss": [], "out": []}
     terminals = []
     previous = None
     margin = mim.MET3_ENCLOSURE + mim.PIN_STRIP
     for name, cap, net, plate in units:
+        if plate not in plates:
+            raise BlockError(f"{name}: no way to reach a bottom plate on {plate}")
         w, l, count = float(cap["w"]), float(cap["l"]), int(cap["units"])
         if previous == plate == "in":
             x = snap(x - CAP_GAP - JOIN)
@@ -501,7 +510,11 @@ def draw_caps(top, library, sizing, x, channel_low, below):
         pitch = snap(w + mim.CAPM_SPACE)
         right = snap(origin + (min(columns, count) - 1) * pitch + w + mim.MET3_ENCLOSURE)
         height = (rows - 1) * snap(l + mim.CAPM_SPACE) + l
-        plates[plate].append((x, y - mim.MET3_ENCLOSURE, right, y + height + mim.MET3_ENCLOSURE))
+        box = (x, y - mim.MET3_ENCLOSURE, right, y + height + mim.MET3_ENCLOSURE)
+        plates[plate].append(box)
+        if plate == "out":
+            middle = snap(x + mim.PIN_STRIP / 2)
+            terminals.append(Terminal(plate, middle - mos.SPINE / 2, middle + mos.SPINE / 2, box[1] + 0.01, above=True))
         terminals.append(cap_stub(top, origin, y, w, pitch, min(columns, count), net, below + terminals, channel_high))
         x = snap(right + CAP_GAP)
         previous = plate
@@ -515,7 +528,7 @@ def cap_stub(top, origin, y, w, pitch, columns, net, taken, channel_high):
         left = origin + column * pitch
         centre = left + w / 2
         candidates = sorted(
-            (snap(left + 0.6 + half + step * 0.1) for step in range(int((w - 1.2 - 2 * half) / 0.1) + 1)),
+            (snap(left + PLATE_CLEAR + half + step * 0.1) for step in range(int((w - 2 * PLATE_CLEAR - 2 * half) / 0.1) + 1)),
             key=lambda value: abs(value - centre),
         )
         for middle in candidates:

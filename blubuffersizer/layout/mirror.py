@@ -92,5 +92,5 @@ def build(sizing):
     pin(cell, "met3", "y", *spines["gate"])
     pin(cell, "met3", "g", *spines["g"])
     pin(cell, "met1", "vss", inner[0] - rings.RING, inner[1], inner[0], inner[3])
-    boxes = {"y": spines["gate"], "g": spines["g"], "inner": inner}
+    boxes = {"y": spines["gate"], "ydrain": spines["ydrain"], "g": spines["g"], "inner": inner}
     return library, boxes
