@@ -86,6 +86,8 @@ Each of MP1, MP2, MN4 and MN5 is the lower device of a self-cascode. The cascode
 
 Every device is sky130_fd_pr__pfet_01v8 or sky130_fd_pr__nfet_01v8. MP1 and MP2 have 60 um2 of gate each and MN4 and MN5 36 um2 each.
 
+The sizing of the block (``designs/bdfvf.toml``) draws MP1, MP1C, MP2 and MP2C in fingers of 40 um, four core fingers each (6 fingers of MP1 and MP2, 32 of MP1C and MP2C), with the same width and length. The R/C-extracted block then holds a quarter of the pair's instances, which the budget below needs. The core keeps its 10 um fingers, because the tables scale only from 7 um to 15 um.
+
 Sizing gates
 ------------
 
@@ -251,9 +253,9 @@ Every cell is drawn by the project's own gdstk code from the sizing (``designs/b
      - extracted wiring (fF)
    * - ``bdfvf_pair``
      - ``in out g y vss``
-     - MP1/MP1C in an n-well on ``in`` and MP2/MP2C in an n-well on ``out``, drawn by the same code in four rows each, a dummy at both ends of every row, each well in its own n-tap ring and both inside a p-tap ring on ``vss``
-     - 2582
-     - 1061
+     - MP1/MP1C in an n-well on ``in`` and MP2/MP2C in an n-well on ``out``, drawn by the same code in one row of 40 um fingers each, a dummy at both ends of every row, each well in its own n-tap ring and both inside a p-tap ring on ``vss``
+     - 2391.5
+     - 907.1
    * - ``bdfvf_mirror``
      - ``y g vss``
      - MN4 and MN5 in one row sharing their source, MN4C and MN5C in the row above, dummies at both ends of each row, a p-tap ring on ``vss``
@@ -268,7 +270,7 @@ Every cell is drawn by the project's own gdstk code from the sizing (``designs/b
      - ``top bot vss``
      - one res_xhigh_po body 0.35 um wide and 65 um long (479.2 kOhm by the kit's model at tt, 27 C), in a p-tap ring on ``vss``; the block places four in series
      - 315.2
-     - 1.19
+     - 1.20
 
 The link from the drain of MN4C to the gate line of the mirror is one met3 bar drawn by ``diode_strap`` in ``blubuffersizer/layout/mirror.py``. The fault ``mn4_diode_open_lvs`` (``tests/faults/mn4_diode_open.patch``) leaves it out, and LVS of ``bdfvf_mirror`` fails on it in ``signoff run``.
 
@@ -277,7 +279,7 @@ Magic counts the met4 top plates of the load as coupled to the met3 bottom plate
 Whole block
 -----------
 
-The top cell ``bdfvf`` (ports ``in out vdd vss``) places the central cells and the bias of scheme b of the bias study below. ``python -m blubuffersizer size`` writes its sizing to ``designs/bdfvf.toml`` from the core of ``designs/core.toml``, the device tables and two ngspice probes, and ``python -m blubuffersizer netlist`` writes ``cells/bdfvf.spice`` from it, one instance per finger. The layout of the top cell is not drawn yet.
+The top cell ``bdfvf`` (ports ``in out vdd vss``) places the central cells and the bias of scheme b of the bias study below. ``python -m blubuffersizer size`` writes its sizing to ``designs/bdfvf.toml`` from the core of ``designs/core.toml``, the device tables and two ngspice probes, and ``python -m blubuffersizer netlist`` writes ``cells/bdfvf.spice`` from it, one instance per finger. Its layout is described under "Layout of the block" below, and every binding row is judged on its R/C extraction.
 
 MP3 pushes current into ``out`` and is 12 fingers of the diode MP7 at ``w``. MN10 sinks Ib from ``w``, and MN6/MN6C copy the MN4 current I1 at 0.15 into MP8, which MP9 folds into ``w`` at 4 to 1. MP7 therefore carries Ib - a I1 with a = 0.6, the push current is m (Ib - a I1) with m = 12, and it can never exceed m Ib. At rest MP3 carries the current of both branches, so I1 = m Ib / (2 + m a). MN12 sinks one unit of the reference current from ``g``, which leaves the replica loop no state in which MP1 and MP2 carry no current and the push current flows into ``in`` through the source junction of MP1. The capacitors from ``g`` to ``in`` and from ``y`` to ``in`` let ``g`` follow the input at high frequency, so the replica loop only sets the DC accuracy, and the one from ``g`` to ``vss`` damps it.
 
@@ -340,8 +342,17 @@ MP3 pushes current into ``out`` and is 12 fingers of the diode MP7 at ``w``. MN1
      - 14x14, 15.6x15.6, 10x10 (MiM)
      - 5, 1, 1
      - damping of the replica loop (about 2 pF, 0.5 pF, 0.2 pF)
+   * - CYO
+     - ``y``
+     -
+     - ``out``
+     - 14x14 (MiM)
+     - 1
+     - against the coupling of the drawn pair (about 0.4 pF)
 
 The top plate of every MiM capacitor is on the first node.
+
+CYO was added once the block was laid out. The finger metal of the drawn pair couples ``x1`` to ``y`` (205 fF) and ``x2`` to ``g`` (235 fF) in the R/C extraction, and without CYO the extracted block peaked 4.72 dB at ff, 125 C, 1.98 V, Vin = 1.1 V against 1.14 dB on the schematic; with the extracted wiring capacitors deleted it peaked 1.61 dB, and with the wiring resistors of any net merged it still peaked 4.7 dB. Over the 216 ``ac`` runs of the extracted block a capacitor from ``y`` to ``out`` brought the worst peaking to 3.29 dB at 0.2 pF, 2.61 dB at 0.3 pF and 1.98 dB at 0.4 pF, with the least bandwidth at 1.59 MHz. A larger CGG (2.5 pF more from ``g`` to ``vss``) brought the peaking to 2.46 dB but the bandwidth down to 0.52 MHz at ss, -40 C. These runs added an ideal capacitor to the extracted netlist of the first layout and are not kept in the project.
 
 Reference
 ~~~~~~~~~
@@ -560,9 +571,9 @@ MP3 works with 0.12 V across it at VDD = 1.62 V and Vin = 1.5 V. The tool estima
 Mismatch of the block
 ~~~~~~~~~~~~~~~~~~~~~
 
-The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch samples at each corner, -40 C and 125 C, 1.62 V and 1.98 V, on the schematic of the block (``signoff run signoff/bdfvf.toml``). Each sample gives the largest \|Vout - Vin\| over the input range, and the row holds at every condition, with 24.7 mV at worst against 40 mV.
+The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch samples at each corner, -40 C and 125 C, 1.62 V and 1.98 V, on the R/C extraction of the block (``signoff run signoff/bdfvf.toml``). Each sample gives the largest \|Vout - Vin\| over the input range, and the row holds at every condition, with 22.2 mV at worst against 40 mV. On the schematic of the first sizing (10 um pair fingers, no CYO) the same row gave 24.7 mV at worst.
 
-.. list-table:: Worst \|Vout - Vin\| over Vin of each sample, 30 fixed seeds per condition
+.. list-table:: Worst \|Vout - Vin\| over Vin of each sample, 30 fixed seeds per condition, extracted block
    :header-rows: 1
 
    * - condition
@@ -570,83 +581,202 @@ The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch sa
      - sigma (mV)
      - mean plus 3 sigma (mV)
    * - ss, -40 C, 1.62 V
-     - 8.02
-     - 4.53
-     - 21.6
+     - 7.44
+     - 4.17
+     - 19.9
    * - ss, -40 C, 1.98 V
-     - 7.72
-     - 4.36
-     - 20.8
+     - 7.20
+     - 3.95
+     - 19.0
    * - ss, 125 C, 1.62 V
-     - 9.78
-     - 4.16
-     - 22.2
+     - 9.77
+     - 3.67
+     - 20.8
    * - ss, 125 C, 1.98 V
-     - 9.60
-     - 4.14
-     - 22.0
+     - 9.61
+     - 3.74
+     - 20.8
    * - tt, -40 C, 1.62 V
-     - 8.56
-     - 4.72
-     - 22.7
+     - 7.85
+     - 4.30
+     - 20.8
    * - tt, -40 C, 1.98 V
-     - 8.23
-     - 4.53
-     - 21.8
+     - 7.59
+     - 4.12
+     - 19.9
    * - tt, 125 C, 1.62 V
-     - 10.71
-     - 4.14
-     - 23.1
+     - 10.52
+     - 3.65
+     - 21.5
    * - tt, 125 C, 1.98 V
-     - 10.54
-     - 4.12
-     - 22.9
+     - 10.38
+     - 3.65
+     - 21.3
    * - ff, -40 C, 1.62 V
-     - 9.39
-     - 4.82
-     - 23.8
+     - 8.28
+     - 4.19
+     - 20.8
    * - ff, -40 C, 1.98 V
-     - 9.00
-     - 4.63
-     - 22.9
+     - 8.00
+     - 4.04
+     - 20.1
    * - ff, 125 C, 1.62 V
-     - 12.39
-     - 4.12
-     - 24.7
+     - 11.64
+     - 3.42
+     - 21.9
    * - ff, 125 C, 1.98 V
-     - 12.20
-     - 4.10
-     - 24.5
+     - 11.74
+     - 3.49
+     - 22.2
 
-The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 4.1 mV to 4.8 mV here. The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so the block's figure may lie a little above the prediction, as it does.
+The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 3.4 mV to 4.3 mV here. The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so the two figures are close but need not agree.
 
-Faults on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~
+Layout of the block
+-------------------
 
-Two planted faults of the block are judged on the schematic until the block is laid out. Each is a patch in ``tests/faults/`` that signoff applies to a copy of the project.
+``python -m blubuffersizer layout`` draws the top cell ``bdfvf`` (``blubuffersizer/layout/block.py``) from ``designs/bdfvf.toml`` beside the central cells, which it places as they are signed off on their own. The floorplan is a row of modules at the bottom, a channel of met4 tracks above it and a row of MiM capacitors at the top, all inside one p-tap ring on ``vss``.
+
+- ``bdfvf_pair`` sits at the left with ``bdfvf_mirror`` under it. The mirror is shifted so that its gate spine (``y``) lies on the line of the pair's ``y`` spine, and both ``y`` and ``g`` run straight up on met3 from the mirror into the pair. The ``y`` wire leaves the gate spine of the mirror, on the gate-line side of the strap from MN4C's drain, so cutting that strap isolates only the MN4C drains (``test_y_leaves_the_mirror_on_the_gate_line_side``).
+- The NMOS bias bank (MN6, MN6C, MN10, MN12, MNB, MNR5, MNR1) and the PMOS bias bank (MP3, MP7, MP8, MP9, MPR1 to MPR4, MPS) sit to the right. Each bank stacks one row per gate net and finger width, folds a row longer than 50 um, puts a dummy at both ends of every row and has its own tap ring. The PMOS bank is one n-well on ``vdd``, so the block has three n-wells (``in``, ``out`` and ``vdd``).
+- The four iref bodies sit at the right, every second one flipped so that each join between them is a short met2 jumper at one end. The last body ends on its own ring.
+- Every net that joins two modules leaves its module on a met3 stub and runs on one met4 track of the channel. The capacitors come down to the channel the same way from their top plates (met4 to a met3 pad, via3 at both ends). Bottom plates on ``vss`` are strapped up to the guard ring, those of CGI and CYI are joined into one plate on ``in``, and that of CYO drops to the ``out`` track.
+- ``in`` runs on met3 along the far left, from the n-tap ring of MP1's well to the bottom plate of CGI, outside the channel, so it runs over no track of ``g``, ``y`` or the bias.
+
+The pins ``in`` (met3), ``out`` (met4), ``vdd`` (met1, on the ring of the PMOS bank) and ``vss`` (met1, on the guard ring) are labelled in the top cell, and so are the nets that the benches start from (``g``, ``y``, ``w``, ``f``, ``nb``, ``r``, ``d`` and ``e``). Tap rings carry every fourth cut along each side: a ring carries no current, and every cut adds nodes to the substrate mesh of the R/C extraction.
+
+Guard-ring check
+~~~~~~~~~~~~~~~~
+
+``python -m blubuffersizer ringcheck GDS NETLIST`` reads the top cell of the GDS flat with KLayout and finds the closed p-tap rings, meaning loops in which tap, psdm, li1 and met1 overlap all the way round and carry licon1 and mcon cuts. It passes when one such ring, on the net labelled ``vss`` in the top cell, holds every NMOS finger (dummies included) and every n-well inside its loop, when the number of NMOS fingers it finds, without dummies, equals the number of nfet instances of the netlist, and when the number of n-wells equals the number of distinct PMOS bulk nets. The check does not look at the spacing or density of the cuts on the ring, its width, latch-up distances or any other design rule. It ignores the n-tap rings of the wells and n-diffusion that carries no gate, compares the number of wells and not the net of each, and reads labels in the top cell only. That the ring reaches ``vss`` other than through its label is left to LVS. ``make build`` runs it on ``build/gds/bdfvf.gds`` against ``cells/bdfvf.spice``, and the fault ``guard_ring_deleted`` (the ring left out of the generator) makes it print ``RING FAIL``.
+
+Schematic against extraction
+----------------------------
+
+Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` and the schematic column from ``signoff sim signoff/bdfvf.toml dc psrr load ac startup --schematic``, both on the sizing of ``designs/bdfvf.toml`` with CYO. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic
+     - extracted
+     - note
+   * - ``quiescent_current``
+     - at most 6 uA
+     - 9.487 uA (ff, 125 C, 1.98 V)
+     - 9.481 uA (ff, 125 C, 1.98 V)
+     - missed on both
+   * - ``follower_error``
+     - at most 40 mV
+     - 11.66 mV (ff, 125 C, 1.98 V)
+     - 11.65 mV (ff, 125 C, 1.98 V)
+     - 
+   * - ``follower_error_mc``
+     - at most 40 mV
+     - 20.31 mV (ff, 125 C, 1.62 V)
+     - 22.21 mV (ff, 125 C, 1.98 V)
+     - 
+   * - ``startup``
+     - at most 40 mV
+     - 12.10 mV (ff, 125 C, 1.62 V, 1.5 V)
+     - 12.10 mV (ff, 125 C, 1.62 V, 1.5 V)
+     - 
+   * - ``startup_bias``
+     - 0.9 to 1.1
+     - 0.981 to 1.019 (least at tt, -40 C, 1.62 V, 1.1 V)
+     - 0.985 to 1.034 (greatest at ff, -40 C, 1.98 V, 1.1 V)
+     - 
+   * - ``psrr``
+     - at least 30 dB
+     - 39.04 dB (tt, 125 C, 1.62 V, 1.5 V)
+     - 40.51 dB (ff, 125 C, 1.62 V, 1.5 V)
+     - 
+   * - ``load_regulation``
+     - at most 15 mV
+     - 13.80 mV (ss, -40 C, 1.62 V, 1.5 V)
+     - 13.86 mV (ss, -40 C, 1.62 V, 1.5 V)
+     - 
+   * - ``bandwidth``
+     - at least 1 MHz
+     - 1.78 MHz (ss, 125 C, 1.62 V, 1.5 V)
+     - 1.56 MHz (ss, 125 C, 1.62 V, 1.5 V)
+     - moves 22% of its limit
+   * - ``stability``
+     - at most 3 dB
+     - 1.26 dB (ss, 125 C, 1.62 V, 1.5 V, il -10 uA)
+     - 2.15 dB (ff, 125 C, 1.98 V, 1.1 V, il 0)
+     - moves 30% of its limit
+   * - ``input_current``
+     - at most 100 pA
+     - 0.76 pA (ff, 27 C, 1.62 V)
+     - 0.11 pA (ff, 27 C, 1.62 V)
+     - 
+   * - ``area`` (stretch)
+     - at most 10000 um2
+     - 
+     - 39861 um2
+     - missed
+
+Two rows move by more than 10% of their limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. The peaking rises by 0.9 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 309 mV against 182 mV on the schematic, and it rings for three periods of about 3.5 us before it settles, while the schematic settles in 3 us (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
+
+.. figure:: bdfvf_transfer.png
+
+   Output and error against the input at tt, 27 C, 1.8 V, no load, from ``python -m blubuffersizer plots``. The worst error over 1.1 V to 1.5 V is -9.26 mV on the schematic and -9.25 mV on the extracted block, both at 1.5 V.
+
+.. figure:: bdfvf_load_step.png
+
+   Load step at tt, 27 C, 1.8 V, Vin = 1.3 V, from ``python -m blubuffersizer plots``. The output moves -7.95 mV (schematic) and -8.06 mV (extracted) 15 us after the step to +10 uA, and -7.94 mV and -7.92 mV at worst over the ramp back.
+
+Faults
+------
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, rebuilds there and judges. The figures come from the fault runs of ``signoff run signoff/bdfvf.toml`` on the extracted block, each fault run alone in its own copy. Every ngspice log of those runs ends clean, with no error, no singular matrix and no failed stepping. A few operating points needed dynamic gmin stepping, which completed.
 
 .. list-table::
    :header-rows: 1
 
    * - fault
      - patch
-     - row it must break
-     - figure with the fault (limit)
+     - check it must fail
+     - result with the fault (limit)
    * - ``mp2_half_width``
-     - MP2 and MP2C, which share diffusion, at 5 um per finger in ``designs/bdfvf.toml``, which the netlist writer and the layout both read
-     - ``follower_error``
-     - 117.9 mV to 153.2 mV over the 27 conditions (at most 40 mV)
+     - MP2 and MP2C, which share diffusion, at 20 um per finger in ``designs/bdfvf.toml``, which the netlist writer and the layout both read
+     - ``spec:follower_error``
+     - 137.5 mV to 153.2 mV over the 27 conditions, worst at ff, 27 C, 1.98 V (at most 40 mV)
+   * - ``mn4_diode_open_lvs``
+     - the strap from MN4C's drain to the mirror's gate line left out of ``blubuffersizer/layout/mirror.py``
+     - ``lvs:bdfvf_mirror``
+     - one net more in the layout, with one nfet source/drain
+   * - ``mn4_diode_open_lvs_block``
+     - the same patch, the block rebuilt
+     - ``lvs:bdfvf``
+     - 20 nets in the layout against 19; the MN4C drains form a net of their own, and ``y`` keeps every other device
+   * - ``mn4_diode_open_load``
+     - the same patch, the block rebuilt
+     - ``spec:load_regulation``
+     - 101.7 mV to 1556 mV over the 54 conditions, worst at tt, -40 C, 1.98 V, Vin = 1.5 V (at most 15 mV)
    * - ``startup_removed``
-     - MPS left out of the netlist writer
-     - ``startup``
-     - above 40 mV at 12 of the 24 conditions, all of them at -40 C, up to 1264 mV at ss, -40 C, 1.62 V, Vin 1.5 V (at most 40 mV); at 125 C leakage starts the cell
-
-The figure of ``mp2_half_width`` comes from the ``dc`` bench on the patched sizing with ``signoff sim --schematic --samples 0``, with clean ngspice logs. That of ``startup_removed`` comes from the ``startup`` bench on the patched netlist the same way. At two conditions the operating point before the ramp needed ngspice's transient fallback after source stepping failed, which moves only ``bias_ratio``, and the error after the ramp comes from the transient, which ran clean.
+     - MPS left out of the reference in ``blubuffersizer/netlist.py``, which the netlist writer and the layout both read
+     - ``spec:startup_bias``
+     - 1.6e-5 to 3.9e-3 over the 24 conditions (at least 0.9); the reference stays dead after the ramp
+   * - ``guard_ring_deleted``
+     - the guard ring left out of ``blubuffersizer/layout/block.py``
+     - ``python -m blubuffersizer ringcheck``
+     - ``RING FAIL``
+   * - ``vbs_sign_flip``
+     - the sign of VBS flipped in the gmb model of the tables
+     - ``python -m blubuffersizer --design designs/core.toml check``
+     - ``AGREEMENT FAIL``
 
 Benches
 -------
 
-The benches are plain ngspice decks in ``benches/``. Each instantiates the block as ``xdut in out vdd vss bdfvf``, takes ``{vdd}``, ``{vin}``, ``{il}`` and the temperature from signoff, and prints the figures that the rows name. Every bench starts the solution of the reference near its intended state with ``.nodeset`` on ``r`` (the top of the resistor), ``d`` and ``e``, because the voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body. The ``dc`` bench solves one operating point per input level rather than a DC sweep, because the sweep restarts its solution at every point under signoff's compatibility mode and then can land in a state whose currents do not balance.
+The benches are plain ngspice decks in ``benches/``. Each instantiates the block as ``xdut in out vdd vss bdfvf``, takes ``{vdd}``, ``{vin}``, ``{il}`` and the temperature from signoff, and prints the figures that the rows name. They probe only ports and nets labelled in the top cell, so they also run under a layout fault.
+
+Every bench starts its solutions from ``.nodeset`` estimates of ``out``, ``g``, ``y``, ``w``, ``f``, ``nb``, ``r``, ``d`` and ``e``. The estimates are straight-line fits over temperature to the schematic's operating points at every corner, and a parameter ``tn`` takes the run's temperature through ``alterparam`` and ``reset`` before the first solution. They are needed for two reasons. The voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body, and the extracted block needs dynamic gmin stepping at every operating point without them (in study runs on the first layout, not kept in the project, an ``op`` of the extracted block at ss, -40 C, 1.62 V, Vin = 1.1 V took 14.2 s with estimates of ``r``, ``d`` and ``e`` only and 1.7 s with all of them).
+
+Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-7.92 mV) lies within 0.02 mV of the deviation 15 us after the fast step to +10 uA (-8.04 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``.
 
 .. list-table::
    :header-rows: 1
@@ -661,8 +791,8 @@ The benches are plain ngspice decks in ``benches/``. Each instantiates the block
      - AC from ``vdd`` at ``{vin}``, 1 Hz to 100 kHz
      - ``psrr_db``, the least rejection over the band
    * - ``load``
-     - DC sweep of the load from -10 uA to +8 uA in 1 uA steps and from +8 uA to +10 uA in 0.25 uA steps, then a transient that steps the load from -10 uA to +10 uA in 0.1 us at 20 us
-     - ``reg_mv``, the largest of the DC shifts from the output at no load and of the transient excursion from 35 us to 60 us (15 us after the edge onwards)
+     - operating point at no load, then a transient: the load ramps to -10 uA in 2 us, steps to +10 uA in 0.1 us at 10 us, and ramps back to -10 uA from 30 us to 70 us
+     - ``reg_mv``, the largest excursion from the output at no load, 15 us after the step (25 us to 30 us) and over the ramp and its hold (30 us to 75 us)
    * - ``ac``
      - AC from ``in`` at ``{vin}`` with a DC load ``{il}`` drawn from ``out``, 10 Hz to 1 GHz
      - ``bw_mhz`` (first -3 dB point below the 10 Hz gain), ``peaking_db`` (largest gain above it)
@@ -670,7 +800,7 @@ The benches are plain ngspice decks in ``benches/``. Each instantiates the block
      - operating point, then a transient with ``uic`` in which VDD ramps from 0 V in 10 us, read at 200 us
      - ``error_mv`` (\|Vout - Vin\| at 200 us), ``bias_ratio`` (supply current at 200 us over the operating-point current)
 
-The ``dc`` bench adds the n-well of MP1 to the substrate as the kit's ``sky130_fd_pr__model__parasitic__diode_pd2nw`` with the area and perimeter of the well that ``bdfvf_pair`` draws (1141.1 um2, 142.3 um), because neither the MOS models nor Magic's extraction hold it. It also sets ``gmin`` to 1e-15 S. The default of 1e-12 S sits across every junction of the 152 fingers on that well and adds about 140 pA at the input that no device passes.
+The ``dc`` bench adds the n-well of MP1 to the substrate as the kit's ``sky130_fd_pr__model__parasitic__diode_pd2nw`` with the area and perimeter of the well that ``bdfvf_pair`` draws (1053.2 um2, 135.1 um), because neither the MOS models nor Magic's extraction hold it. It also sets ``gmin`` to 1e-15 S. The default of 1e-12 S sits across every junction of the fingers on that well and adds current at the input that no device passes.
 
 Retention
 ---------

@@ -108,21 +108,21 @@ Review of steps 3 and 4
      - covered by
    * - S1
      - Iq and the bandwidth both scale with the reference, and the load is larger at cap high with Magic's plates, so a reference that moves 2.25 times cannot give 6 uA at the fast hot end and 1 MHz at the slow cold end.
-     - The bandwidth holds on the schematic with 2.24 MHz at worst, at cap high. The quiescent current does not hold (9.49 uA at ff, 125 C, 1.98 V), because the Ib that the push ceiling needs sets it.
-     - bias study in the design document; ``bdfvf:spec:quiescent_current/schematic``; the extracted rows wait for the layout (``unbuilt:layout:bdfvf``)
+     - The bandwidth holds on the extracted block with 1.56 MHz at worst (ss, 125 C, 1.62 V, Vin = 1.5 V). The quiescent current does not hold (9.48 uA at ff, 125 C, 1.98 V on the extracted block), because the Ib that the push ceiling needs sets it.
+     - bias study in the design document; ``bandwidth`` row on the extracted block in ``signoff run``; ``bdfvf:spec:quiescent_current``
    * - S2
      - MP3 has 0.12 V across it at VDD = 1.62 V and Vin = 1.5 V, so a push sized at saturation cannot source 10 uA there.
-     - The sizing estimates MP3's current at that point from the pfet table (ratios 0.81 to 0.82 of saturation) and sets the ceiling at 18 uA. Load regulation holds on the schematic with 14.0 mV at ss, -40 C, 1.62 V, Vin = 1.5 V.
-     - ``load_regulation`` row on the schematic in ``signoff run``; notes ``push_*`` in ``designs/bdfvf.toml``
+     - The sizing estimates MP3's current at that point from the pfet table (ratios 0.81 to 0.82 of saturation) and sets the ceiling at 18 uA. Load regulation holds on the extracted block with 13.86 mV at ss, -40 C, 1.62 V, Vin = 1.5 V.
+     - ``load_regulation`` row on the extracted block in ``signoff run``; notes ``push_*`` in ``designs/bdfvf.toml``
    * - S3
      - If a connection of ``y`` lands on the drain side of MN4C's tie, the MN4 fault leaves the gate line floating and ngspice voids the run, or the cut is rejoined.
-     - Not built yet. The block is not laid out.
-     - ``unbuilt:layout:bdfvf``, ``unbuilt:fault:mn4_diode_open_load``
+     - The ``y`` wire from the mirror leaves its gate spine, so the patch isolates only the MN4C drains. LVS of the block then reports one unmatched net with one nfet source/drain, and the ``load`` runs under the fault end clean in ngspice and miss the row.
+     - ``test_y_leaves_the_mirror_on_the_gate_line_side``; faults ``mn4_diode_open_lvs_block`` and ``mn4_diode_open_load`` in ``signoff run``
    * - S4
      - The ``startup`` row reads only the error after 200 us, which a reference that starts at a few percent of its current still passes.
-     - The ``startup`` bench prints ``bias_ratio``, and the ``startup_bias`` row holds on the schematic (0.967 to 1.033). The ``startup_removed`` fault, which leaves MPS out, breaks the ``startup`` row on the schematic.
+     - The ``startup`` bench prints ``bias_ratio``, and the ``startup_bias`` row holds on the extracted block (0.985 to 1.034). The ``startup_removed`` fault, which leaves MPS out of the netlist and the layout, breaks ``startup_bias``.
      - ``startup`` bench and fault ``startup_removed`` in ``signoff run``
    * - S5
      - The run prices come from small schematics, and the extracted block with its faults may not fit 60 minutes on 2 cores.
-     - Not built yet. The budget is to be rebuilt from extracted runs once the block is laid out.
-     - ``unbuilt:layout:bdfvf``; ``.ci/run`` step times
+     - Runs on the extracted block were timed on 2 cores and the budget rebuilt from them (design document, "Budget"). The pair was refolded into 40 um fingers, tap rings carry a quarter of their cuts, and every bench starts from temperature-aware nodesets, which took the extracted runs from minutes to seconds.
+     - budget table in the design document; ``.ci/run`` step times on 8 and 2 cores

@@ -61,7 +61,7 @@ Junction tables
 
 The well junction is the kit's ``sky130_fd_pr__model__parasitic__diode_pd2nw`` in ``libs.tech/combined/continuous/models_diodes.spice`` of sky130A, with the substrate as anode and the n-well as cathode. Two instances of different area and perimeter are swept together from 0.3 V forward to 2.0 V reverse, and the current and capacitance per um2 and per um are solved from them at every voltage. The deck sets gmin to 1e-20 S, because ngspice's default of 1e-12 S across a junction passes more current than the junction itself. Currents below about 1e-20 A per um2 (every figure at -40 C) are that gmin and not the junction.
 
-Each n-well of ``bdfvf_pair`` is 1141.1 um2 with a perimeter of 142.3 um. The prediction for one well at Vin = 1.5 V, from ``python -m blubuffersizer fit``, is below.
+Each n-well of ``bdfvf_pair`` is 1053.2 um2 with a perimeter of 135.1 um. The prediction for one well at Vin = 1.5 V, from ``python -m blubuffersizer fit``, is below.
 
 .. list-table::
    :header-rows: 1
@@ -72,20 +72,20 @@ Each n-well of ``bdfvf_pair`` is 1141.1 um2 with a perimeter of 142.3 um. The pr
      - capacitance (fF)
    * - tt
      - 27
-     - 3.45e-15
-     - 116.1
+     - 3.20e-15
+     - 108.7
    * - tt
      - 125
-     - 4.84e-10
-     - 114.4
+     - 4.50e-10
+     - 107.2
    * - ss
      - 27
-     - 3.45e-15
-     - 131.6
+     - 3.20e-15
+     - 123.2
    * - ff
      - 125
-     - 4.84e-10
-     - 98.7
+     - 4.50e-10
+     - 92.4
 
 The input current row holds at 27 C, where the well leaks a few fA. Note that at 125 C the same well leaks about 0.5 nA, and that its capacitance alone is ten times the 9.3 fF of the input capacitance stretch row.
 

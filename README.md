@@ -8,7 +8,7 @@ On a fresh machine, from a clone of this repository:
 
 | command | what it does |
 |---|---|
-| `make` | builds the virtual environment and the device and junction tables, sizes the whole block into `designs/bdfvf.toml` (and the attempts of the bias study into `designs/attempts/`), writes `cells/*.spice` and `build/gds/*.gds` from that sizing, and runs the core sizing gate and the agreement check on it |
+| `make` | builds the virtual environment and the device and junction tables, sizes the whole block into `designs/bdfvf.toml` (and the attempts of the bias study into `designs/attempts/`), writes `cells/*.spice` and `build/gds/*.gds` from that sizing, checks the guard ring of the block, and runs the core sizing gate and the agreement check on `designs/core.toml` |
 | `make test` | runs the tests of the project's own code |
 
 `make signoff` builds everything and runs `signoff run signoff/bdfvf.toml`. `bash .ci/run` does what CI does.
@@ -19,7 +19,9 @@ The tool itself is `python -m blubuffersizer COMMAND` with these commands:
 |---|---|
 | `size [--scheme a\|b\|c] [--out FILE]` | sizes the whole block for one bias scheme of the study from the tables and writes its sizing (default scheme b into `designs/bdfvf.toml`) |
 | `netlist [--folder DIR]` | writes the schematic of every cell to `cells/`, the top cell `bdfvf` included when the sizing names a bias scheme |
-| `layout [CELL ...]` | draws the cells into `build/gds/` |
+| `layout [CELL ...]` | draws the cells into `build/gds/`, the top cell `bdfvf` among them |
+| `ringcheck GDS NETLIST` | checks that one closed p-tap ring on `vss` holds every NMOS device and n-well of the top cell, with the netlist's counts; ends in `RING PASS` or `RING FAIL: reason` |
+| `plots [--out DIR]` | charts the transfer and the load step of the schematic beside the R/C-extracted block (run `signoff extract signoff/bdfvf.toml bdfvf` first) into `doc/` |
 | `gate` | sweeps the core alone at ss, -40 C, Vin = 1.1 V and at ff, 125 C, Vin = 1.5 V and judges the sizing gates |
 | `tables` | builds the device tables of pfet_01v8 and nfet_01v8 and the n-well junction tables into `build/tables/` (about a minute on 8 cores) |
 | `fit` | fits eq. 1 of the paper to the tables, charts gmb/ID against VBS and predicts the junction of the drawn n-well |
@@ -29,7 +31,7 @@ Each takes `--design FILE` to read another sizing, and the simulating commands t
 
 ## Requirements
 
-The project needs Python 3.11 or newer with numpy, scipy, spicelib, gdstk, matplotlib and pytest, which `make` installs from PyPI into `build/venv`. It runs ngspice 45, Magic, Netgen and KLayout as installed on the machine, with the sky130A kit under `$PDK_ROOT`.
+The project needs Python 3.11 or newer with numpy, scipy, spicelib, gdstk, matplotlib, klayout and pytest, which `make` installs from PyPI into `build/venv`. It runs ngspice 45, Magic, Netgen and KLayout as installed on the machine, with the sky130A kit under `$PDK_ROOT`.
 
 Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, a row each with its reason.
 
@@ -37,10 +39,10 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 
 | path | contents |
 |---|---|
-| `blubuffersizer/` | the tool: `spice` (ngspice runs), `tables`, `wells` and `level1` (device and junction tables, eq. 1 fit), `agreement`, `gate` (core sizing gate), `bdfvf` (sizing of the whole block), `netlist`, `design`, `layout/` (gdstk primitives and cells) |
+| `blubuffersizer/` | the tool: `spice` (ngspice runs), `tables`, `wells` and `level1` (device and junction tables, eq. 1 fit), `agreement`, `gate` (core sizing gate), `bdfvf` (sizing of the whole block), `netlist`, `design`, `layout/` (gdstk primitives, cells and the block), `ringcheck` (guard ring of the block), `plots` |
 | `designs/` | sizings, one TOML file each: `core.toml` (the core, input of the sizing), `bdfvf.toml` (the block, written by `size`), `attempts/` (the other schemes of the bias study) |
 | `benches/` | ngspice testbenches of the specification rows (`dc`, `psrr`, `load`, `ac`, `startup`) |
 | `cells/` | schematics written by `netlist` from `designs/bdfvf.toml` |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
-| `doc/` | the design document, the tables and their fit, and the review table |
+| `doc/` | the design document with its plots, the tables and their fit, and the review table |
 | `tests/` | tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
