@@ -86,7 +86,7 @@ Each of MP1, MP2, MN4 and MN5 is the lower device of a self-cascode. The cascode
 
 Every device is sky130_fd_pr__pfet_01v8 or sky130_fd_pr__nfet_01v8. MP1 and MP2 have 60 um2 of gate each and MN4 and MN5 36 um2 each.
 
-The sizing of the block (``designs/bdfvf.toml``) draws MP1, MP1C, MP2 and MP2C in fingers of 40 um, four core fingers each (6 fingers of MP1 and MP2, 32 of MP1C and MP2C), with the same width and length. The R/C-extracted block then holds a quarter of the pair's instances, which the budget below needs. The core keeps its 10 um fingers, because the tables scale only from 7 um to 15 um.
+The sizing of the block (``designs/bdfvf.toml``) draws MP1, MP1C, MP2 and MP2C in fingers of 40 um, four core fingers each (6 fingers of MP1 and MP2, 32 of MP1C and MP2C), with the same width and length. The R/C-extracted block then holds a quarter of the pair's instances, which the budget below needs. The core keeps its 10 um fingers, because the tables scale only from 7 um to 15 um, and the sizing gate and the agreement check are run on it. Run on the 40 um fingers of ``designs/bdfvf.toml`` (``python -m blubuffersizer gate``), the gate gives a headroom of 49.8 mV at 11 uA at ss, -40 C, Vin = 1.1 V against its 50 mV, so the refolded pair would miss that gate by 0.2 mV at the top of the sweep.
 
 Sizing gates
 ------------

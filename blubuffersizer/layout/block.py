@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import gdstk
 
@@ -56,13 +56,6 @@ class Terminal:
     @property
     def middle(self):
         return (self.x0 + self.x1) / 2
-
-
-@dataclass
-class Placed:
-    box: tuple
-    terminals: list = field(default_factory=list)
-    ring: tuple = None
 
 
 def via3_stack(cell, x0, y0, x1, y1):
@@ -231,7 +224,7 @@ def draw_bank(library, kind, rows, outside, bulk):
         placed.append(row.draw(cell, x, y, reach=row.reach(x, *centres), span=span))
     if kind == "p":
         rings.tap_ring(cell, "n", *inner)
-        rings.nwell(cell, *grow(inner, rings.RING))
+        rings.nwell(cell, *pair.grow(inner, rings.RING))
     else:
         rings.tap_ring(cell, "p", *inner)
 
@@ -246,10 +239,6 @@ def draw_bank(library, kind, rows, outside, bulk):
         if net in outside:
             terminals.append(Terminal(net, x - mos.SPINE / 2, x + mos.SPINE / 2, top))
     return cell, terminals, inner
-
-
-def grow(box, by):
-    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
 
 
 # the block
@@ -459,7 +448,7 @@ def iref_inner(sizing):
     w = float(sizing["iref"]["w"])
     l = float(sizing["iref"]["l"])
     urpm = resistor.implant_boxes(0.0, 0.0, w, l)["urpm"]
-    return grow(urpm, resistor.RING_CLEARANCE)
+    return pair.grow(urpm, resistor.RING_CLEARANCE)
 
 
 def jumper(top, one, two):
