@@ -769,6 +769,71 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
      - ``python -m blubuffersizer --design designs/core.toml check``
      - ``AGREEMENT FAIL``
 
+Budget
+------
+
+Every binding row runs on the R/C extraction of the block, which holds 151 MOS fingers, 26 dummies, 38 MiM units, 4 resistor bodies and 8,925 wiring resistors (``signoff extract signoff/bdfvf.toml bdfvf``). In study runs that are not kept in the project, the first placement of the block, with the pair in 10 um fingers (304 fingers, 14,600 wiring resistors), took more than 5 minutes for one ``load`` run, because every point of its DC sweeps needed dynamic gmin stepping, and with only the central cells extracted a ``load`` run took 164 s to 258 s and a ``startup`` run 46 s to 55 s. The 40 um pair fingers, the sparser ring cuts, the temperature-aware nodesets and the ramp in place of the DC sweep of the ``load`` bench brought one run to the times below. Each is one ngspice run of the deck that signoff wrote for the extracted block, under ``taskset -c 0,1`` with nothing else on those cores.
+
+.. list-table:: One run on the extracted block (s)
+   :header-rows: 1
+
+   * - bench
+     - ss, -40 C, 1.62 V
+     - tt, 27 C, 1.8 V
+     - ff, 125 C, 1.98 V
+     - runs in ``signoff run``
+   * - ``dc``
+     - 4.19
+     - 3.92
+     - 3.99
+     - 27, 360 mismatch samples and 27 under ``mp2_half_width``
+   * - ``load``
+     - 6.75
+     - 6.67
+     - 6.58
+     - 54 and 54 under ``mn4_diode_open_load``
+   * - ``startup``
+     - 6.39
+     - (not a condition of the row)
+     - 4.12
+     - 24 and 24 under ``startup_removed``
+   * - ``ac``
+     - 2.41
+     - 2.66
+     - 2.31
+     - 216 (``bandwidth`` at no load, ``stability`` at three loads)
+   * - ``psrr``
+     - 1.70
+     - 1.65
+     - 1.71
+     - 54
+
+On the extracted block the rows and faults take about 3,300 core-seconds of ngspice (414 ``dc`` runs at 4.1 s, 108 ``load`` runs at 6.7 s, 48 ``startup`` runs at 5.3 s, 216 ``ac`` runs at 2.5 s and 54 ``psrr`` runs at 1.7 s), and signoff's own start-up, the extraction and the rebuilds of the faults come on top. A ``load`` run under ``mn4_diode_open_load`` is slower than a clean one (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V).
+
+.. list-table:: Step times of ``bash .ci/run`` on a clean clone with an empty HOME (s)
+   :header-rows: 1
+
+   * - step
+     - 8 cores
+     - 2 cores (``taskset -c 0,1``)
+   * - install
+     - 22
+     - 21
+   * - build (tables, sizings, netlists, GDS, ring check)
+     - 63
+     - 160
+   * - tests
+     - 189
+     - 188
+   * - ``signoff run signoff/bdfvf.toml``
+     - 716
+     - 1700
+   * - total
+     - 990
+     - 2069
+
+The 8-core column comes from the run of commit 5154054 and the 2-core column from that of 2edc386, which differs from it in the datasheet and a helper of the block drawing. The ``spec`` check took 322 s on 8 cores and 1276 s on 2, and the ``faults`` check 393 s and 423 s, so the time of the faults is set by work that runs one step after another rather than by the cores. Both runs ended in ``SIGNOFF OPEN`` with every fault caught, the 2-core run in 34.5 minutes. The retention bench is not built yet, so its 6 minutes on 8 cores and 12 minutes on 2 cores in the plan stand unmeasured.
+
 Benches
 -------
 
