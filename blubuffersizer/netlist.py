@@ -123,11 +123,15 @@ def instance(name, nodes, model, **params):
     return f"X{name} {' '.join(nodes)} {model} {values}"
 
 
+def series_chain(name, fingers, drain, source):
+    """Nodes of fingers in series from source to drain, inner ones named after the device."""
+    return [source, *(f"{name}_{index}" for index in range(1, fingers)), drain]
+
+
 def series_lines(device, nodes, model):
     # the fingers of a chain in series from source to drain, one instance each
     drain, gate, source, bulk = nodes
-    inner = [f"{device.name}_{index}" for index in range(1, device.fingers)]
-    chain = [source, *inner, drain]
+    chain = series_chain(device.name, device.fingers, drain, source)
     return [
         instance(f"{device.name.upper()}_{index}", (chain[index + 1], gate, chain[index], bulk), model, w=device.w, l=device.l)
         for index in range(device.fingers)

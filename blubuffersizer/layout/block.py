@@ -77,8 +77,7 @@ def segments_of(name, device, nodes, kind):
     drain, gate, source, _ = nodes
     if not kind.endswith("-series"):
         return [mos.Segment(name, device.fingers, drain, gate, source, device.l)]
-    inner = [f"{name}_{index}" for index in range(1, device.fingers)]
-    chain = [source, *inner, drain]
+    chain = netlist.series_chain(name, device.fingers, drain, source)
     return [
         mos.Segment(f"{name}_{index}", 1, chain[index + 1], gate, chain[index], device.l)
         for index in range(device.fingers)
