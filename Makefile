@@ -35,7 +35,7 @@ ringcheck: netlists layouts
 
 tables: $(TABLES)
 
-$(TABLES): $(VENV)/installed blubuffersizer/tables.py blubuffersizer/wells.py
+$(TABLES): $(VENV)/installed blubuffersizer/tables.py blubuffersizer/wells.py blubuffersizer/archive.py
 	$(PYTHON) -m blubuffersizer tables
 
 fit: $(TABLES)

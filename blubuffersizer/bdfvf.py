@@ -62,7 +62,8 @@ def gate_voltage(table, device, current, vds=None, vbs=0.0):
     low, high = 0.0, 1.8
     widest = high if vds is None else max(vds, float(tables.VDS[0]))
     if table.at(device["l"], device["w"], table.sign * high, table.sign * widest, vbs, device["fingers"])["id"] < current:
-        raise SizingError(f"{device} cannot carry {current:g} A within 1.8 V")
+        shape = f"{device['fingers']} fingers of {device['w']:g}/{device['l']:g}"
+        raise SizingError(f"{shape} cannot carry {current * 1e6:.4g} uA within 1.8 V of gate drive")
     for _ in range(60):
         middle = (low + high) / 2
         drain = vds if vds is not None else middle
@@ -87,19 +88,24 @@ def refold(device, width):
     return mos(width, device["l"], fingers)
 
 
+# the core that every scheme sizes around
+CORE_DEVICES = ("mp1", "mp1c", "mp2", "mp2c", "mn4", "mn4c", "mn5", "mn5c")
+
+
 def core_devices(path=CORE):
     sizing = design.load(path)
-    devices = {
-        name: mos(device.w, device.l, device.fingers) for name, device in sizing["devices"].items()
-    }
+    missing = [name for name in CORE_DEVICES if name not in sizing["devices"]]
+    if missing:
+        raise SizingError(f"{path}: the core lacks {', '.join(missing)}")
+    devices = {name: mos(sizing["devices"][name].w, sizing["devices"][name].l, sizing["devices"][name].fingers) for name in CORE_DEVICES}
     for name in PAIR:
         devices[name] = refold(devices[name], PAIR_FINGER)
     return devices, sizing["load"]
 
 
-def size_a(table_folder=tables.FOLDER, kit=None, i1=1.5e-6, miller=1.0e-12):
+def size_a(table_folder=tables.FOLDER, kit=None, core=CORE, i1=1.5e-6, miller=1.0e-12):
     """Fig. 4 of the paper: MP3 driven from y through a res_xhigh_po level shift."""
-    devices, load = core_devices()
+    devices, load = core_devices(core)
     nfet = tables.load("nfet", CORNER, TEMP, table_folder)
     pfet = tables.load("pfet", CORNER, TEMP, table_folder)
 
@@ -208,16 +214,30 @@ def push_ratio(corner, temp, current, table_folder=tables.FOLDER, length=0.5, wi
     return (headroom[0] + 0.4 * (headroom[1] - headroom[0])) / current
 
 
-def size_b(table_folder=tables.FOLDER, kit=None, ib=1.6e-6, ceiling=18e-6, loop_gain=7.2):
+def ib_range(ceiling, loop_gain, copy):
+    """Ib in A, from the least whose push gain a still reaches the copy ratio to the ceiling itself (m = 1)."""
+    return ceiling * copy / loop_gain, ceiling
+
+
+def check_ib(ib, ceiling, loop_gain, copy):
+    low, high = ib_range(ceiling, loop_gain, copy)
+    if not (isinstance(ib, (int, float)) and not isinstance(ib, bool) and math.isfinite(ib) and low <= ib <= high):
+        shown = f"{ib * 1e6:g} uA" if isinstance(ib, (int, float)) else repr(ib)
+        raise SizingError(
+            f"Ib of {shown} is outside {low * 1e6:.4g} uA to {high * 1e6:.4g} uA,"
+            f" the range in which a push ceiling of {ceiling * 1e6:g} uA at a loop gain a m of {loop_gain:g} can be sized"
+        )
+
+
+def size_b(table_folder=tables.FOLDER, kit=None, core=CORE, ib=1.6e-6, ceiling=18e-6, loop_gain=7.2):
     """Push MP3 = m fingers of the diode MP7, fed Ib less a copy a of the MN4 current."""
-    devices, load = core_devices()
+    devices, load = core_devices(core)
+    copy = COPY_WIDTH / devices["mn4"]["w"]
+    check_ib(ib, ceiling, loop_gain, copy)
     unit = mos(2.0, 0.6, 1)
     m = math.ceil(ceiling / ib - 1e-9)
     a = loop_gain / m
-    copy = COPY_WIDTH / devices["mn4"]["w"]
     fold = round(a / copy)
-    if fold < 1:
-        raise SizingError(f"copy ratio {copy:.3f} is above the push gain {a:.3f}")
     sink = unit_current(kit=kit)
     sinks = round(ib / sink)
     i1 = m * sinks * sink / (2 + m * copy * fold)
@@ -254,9 +274,9 @@ def size_b(table_folder=tables.FOLDER, kit=None, ib=1.6e-6, ceiling=18e-6, loop_
     }
 
 
-def size_c(table_folder=tables.FOLDER, kit=None, k=20, m=20, fold=10):
+def size_c(table_folder=tables.FOLDER, kit=None, core=CORE, k=20, m=20, fold=10):
     """Translinear loop: VGS of MN11 at I1/k + I7 and of MN7 at I7 against two reference diodes."""
-    devices, load = core_devices()
+    devices, load = core_devices(core)
     devices["mp3"] = mos(2.0, 0.3, m)
     devices["mp7"] = mos(1.0, 0.3, 1)
     devices["mn6"] = mos(round(devices["mn4"]["w"] / k, 2), devices["mn4"]["l"], 1)
@@ -289,12 +309,20 @@ def size_c(table_folder=tables.FOLDER, kit=None, k=20, m=20, fold=10):
 SIZERS = {"a": size_a, "b": size_b, "c": size_c}
 
 
-def size(scheme, table_folder=tables.FOLDER, kit=None, **options):
+# where each scheme's sizing is written unless the caller names a file
+OUTPUTS = {
+    "a": ROOT / "designs" / "attempts" / "a.toml",
+    "b": ROOT / "designs" / "bdfvf.toml",
+    "c": ROOT / "designs" / "attempts" / "c.toml",
+}
+
+
+def size(scheme, table_folder=tables.FOLDER, kit=None, core=CORE, **options):
     if scheme not in SIZERS:
         raise SizingError(f"unknown bias scheme {scheme}; the tool sizes {', '.join(SIZERS)}")
     if options and scheme != "b":
         raise SizingError(f"scheme {scheme} takes no {', '.join(options)}")
-    return SIZERS[scheme](table_folder=table_folder, kit=kit, **options)
+    return SIZERS[scheme](table_folder=table_folder, kit=kit, core=core, **options)
 
 
 def summary(sizing):

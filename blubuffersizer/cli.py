@@ -1,14 +1,51 @@
 import argparse
+import math
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 from . import ROOT, design
 
 
+class OutputError(ValueError):
+    pass
+
+
+def writable(path, folder=False):
+    """Fail before any work when path cannot be written: a file in the way or a folder that cannot be created."""
+    path = Path(path).absolute()
+    if path.exists() and folder != path.is_dir():
+        kind = "a folder" if path.is_dir() else "a file"
+        raise OutputError(f"cannot write {path}: it is {kind}")
+    base = path if folder and path.exists() else path.parent
+    while not base.exists():
+        base = base.parent
+    if not base.is_dir():
+        raise OutputError(f"cannot create {path}: {base} is a file, not a folder")
+
+    # a probe file, because permission bits do not tell for every user and file system
+    try:
+        handle, probe = tempfile.mkstemp(prefix=".probe", dir=base)
+    except OSError as error:
+        raise OutputError(f"cannot write {path}: {base} does not take files ({error.strerror})") from error
+    os.close(handle)
+    os.unlink(probe)
+
+
+def design_of(args, default):
+    return Path(args.design) if getattr(args, "design", None) else default
+
+
+def kit_of(args):
+    return getattr(args, "kit", None)
+
+
 def command_netlist(args):
     from . import netlist
 
-    for path in netlist.write_all(args.design, args.folder):
+    writable(args.folder, folder=True)
+    for path in netlist.write_all(design_of(args, design.DEFAULT), args.folder):
         print(f"wrote {path}")
     return 0
 
@@ -16,7 +53,8 @@ def command_netlist(args):
 def command_layout(args):
     from .layout import cells
 
-    for path in cells.write_all(args.design, names=args.cells or None):
+    writable(args.folder, folder=True)
+    for path in cells.write_all(design_of(args, design.DEFAULT), args.folder, names=args.cells or None):
         print(f"wrote {path}")
     return 0
 
@@ -24,27 +62,35 @@ def command_layout(args):
 def command_gate(args):
     from . import gate
 
-    text, verdict = gate.report(gate.run(args.design, folder=args.folder, kit=args.kit))
+    if args.folder:
+        writable(args.folder, folder=True)
+    text, verdict = gate.report(gate.run(design_of(args, design.CORE), folder=args.folder, kit=kit_of(args)))
     print(text)
-    return 0 if verdict or not args.strict else 1
+    return 0 if verdict else 1
 
 
 def command_tables(args):
     from . import tables
 
-    tables.build(args.folder, corners=args.corner or tables.CORNERS, temps=args.temp or tables.TEMPS, kit=args.kit)
+    writable(args.folder, folder=True)
+    corners = args.corner or tables.CORNERS
+    temps = args.temp or tables.TEMPS
+    for temp in temps:
+        if not math.isfinite(temp):
+            raise ValueError(f"temperature {temp} is not a number of degrees")
+    tables.build(args.folder, corners=corners, temps=temps, kit=kit_of(args))
     return 0
 
 
 def command_fit(args):
-    import os
-
     from . import level1
 
-    fits = level1.fit_all(args.folder)
-    junction = wells_report(args)
     chart = Path(args.chart)
     report = Path(args.csv)
+    for path in (chart, report):
+        writable(path)
+    fits = level1.fit_all(args.folder)
+    junction = wells_report(args)
     for path in (chart, report):
         path.parent.mkdir(parents=True, exist_ok=True)
 
@@ -71,14 +117,17 @@ def wells_report(args):
     from .layout import cells
 
     # the two wells of the pair are drawn alike; the first is MP1's
-    area, perimeter = wells.drawn(cells.builder("bdfvf_pair")(design.load(args.design)).top_level()[0])[0]
+    sizing = design.load(design_of(args, design.DEFAULT))
+    area, perimeter = wells.drawn(cells.builder("bdfvf_pair")(sizing).top_level()[0])[0]
     return wells.report(args.folder, area, perimeter)
 
 
 def command_check(args):
     from . import agreement
 
-    rows = agreement.run(args.design, folder=args.run_folder, table_folder=args.folder, kit=args.kit)
+    if args.run_folder:
+        writable(args.run_folder, folder=True)
+    rows = agreement.run(design_of(args, design.CORE), folder=args.run_folder, table_folder=args.folder, kit=kit_of(args))
     text, verdict = agreement.report(rows)
     print(text)
     return 0 if verdict else 1
@@ -87,9 +136,14 @@ def command_check(args):
 def command_size(args):
     from . import bdfvf
 
+    if args.scheme not in bdfvf.SIZERS:
+        raise bdfvf.SizingError(f"unknown bias scheme {args.scheme}; the tool sizes {', '.join(bdfvf.SIZERS)}")
+    out = Path(args.out) if args.out else bdfvf.OUTPUTS[args.scheme]
+    writable(out)
     options = {"ib": args.ib * 1e-6} if args.ib is not None else {}
-    sizing = bdfvf.size(args.scheme, table_folder=args.folder, kit=args.kit, **options)
-    out = Path(args.out)
+    sizing = bdfvf.size(
+        args.scheme, table_folder=args.folder, kit=kit_of(args), core=design_of(args, design.CORE), **options
+    )
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(bdfvf.text(sizing, f"size --scheme {args.scheme}"))
     print(bdfvf.summary(sizing))
@@ -112,58 +166,145 @@ def command_ringcheck(args):
 def command_plots(args):
     from . import plots
 
-    for path in plots.build(args.out, args.folder, kit=args.kit):
+    writable(args.out, folder=True)
+    writable(args.folder, folder=True)
+    for path in plots.build(args.out, args.folder, kit=kit_of(args)):
         print(f"wrote {path}")
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="blubuffersizer")
-    parser.add_argument("--design", default=str(design.DEFAULT), help="sizing TOML file")
-    parser.add_argument("--kit", help="process kit under PDK_ROOT (default sky130A)")
-    commands = parser.add_subparsers(dest="command", required=True)
-    writer = commands.add_parser("netlist", help="write cells/*.spice from the sizing")
-    writer.add_argument("--folder", default=str(ROOT / "cells"), help="folder of the schematics (default cells)")
-    writer.set_defaults(run=command_netlist)
-    layout = commands.add_parser("layout", help="draw build/gds/*.gds from the sizing")
-    layout.add_argument("cells", nargs="*")
-    layout.set_defaults(run=command_layout)
-    check = commands.add_parser("gate", help="sweep the core alone and judge the sizing gates")
-    check.add_argument("--folder", help="run folder (default build/gate)")
-    check.add_argument("--strict", action="store_true", help="exit 1 when a gate fails")
-    check.set_defaults(run=command_gate)
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
+
+
+class Formatter(argparse.HelpFormatter):
+    """Help that shows each default that is a value, paths from the project's root."""
+
+    def _get_help_string(self, action):
+        text = action.help or ""
+        default = action.default
+        if default in (None, False, argparse.SUPPRESS) or "default" in text:
+            return text
+        shown = str(default)
+        if shown.startswith(f"{ROOT}/"):
+            shown = shown[len(str(ROOT)) + 1 :]
+        return f"{text} (default {shown})".replace("%", "%%")
+
+
+def parser():
+    from .layout.cells import BUILDERS
+
     tables_folder = str(ROOT / "build" / "tables")
-    build = commands.add_parser("tables", help="build the device and junction tables from ngspice sweeps")
-    build.add_argument("--folder", default=tables_folder, help="table folder, replaced when every run succeeds")
-    build.add_argument("--corner", action="append", help="one corner (repeat for more; default tt, ss and ff)")
-    build.add_argument("--temp", action="append", type=float, help="one temperature in C (default -40, 27 and 125)")
-    build.set_defaults(run=command_tables)
-    fit = commands.add_parser("fit", help="fit eq. 1 to the tables and chart gmb/ID against VBS")
+
+    # --design and --kit stand before or after the command, and a command
+    # that reads no sizing or runs no kit refuses them
+    top = Parser(
+        prog="blubuffersizer",
+        description="Sizes flipped-voltage-follower buffers on SKY130 from ngspice device tables.",
+    )
+    top.add_argument("--design", default=argparse.SUPPRESS, help="sizing TOML file (default: the command's own)")
+    top.add_argument("--kit", default=argparse.SUPPRESS, help="process kit under PDK_ROOT (default sky130A)")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    def command(name, summary, run, sizing=None, kit=False):
+        sub = commands.add_parser(name, help=summary, description=summary, formatter_class=Formatter)
+        if sizing:
+            sub.add_argument("--design", default=argparse.SUPPRESS, help=f"sizing TOML file (default {sizing})")
+        if kit:
+            sub.add_argument("--kit", default=argparse.SUPPRESS, help="process kit under PDK_ROOT (default sky130A)")
+        sub.set_defaults(run=run, takes_design=bool(sizing), takes_kit=kit)
+        return sub
+
+    size = command(
+        "size",
+        "Size the whole block for one bias scheme from the tables around the core of a sizing.",
+        command_size,
+        sizing="designs/core.toml",
+        kit=True,
+    )
+    size.add_argument("--scheme", default="b", help="bias scheme of the study: a, b or c")
+    size.add_argument("--ib", type=float, help="bias current Ib of scheme b in uA (the sizing's own 1.6 when not given)")
+    size.add_argument("--folder", default=tables_folder, help="table folder")
+    size.add_argument(
+        "--out",
+        help="sizing TOML to write (scheme b: designs/bdfvf.toml, a and c: designs/attempts/SCHEME.toml)",
+    )
+
+    writer = command("netlist", "Write the schematic of every cell of a sizing.", command_netlist, sizing="designs/bdfvf.toml")
+    writer.add_argument("--folder", default=str(ROOT / "cells"), help="folder of the schematics")
+
+    layout = command("layout", "Draw the cells of a sizing into GDS files.", command_layout, sizing="designs/bdfvf.toml")
+    layout.add_argument("cells", nargs="*", metavar="CELL", help=f"cells to draw, of {', '.join(BUILDERS)} (default all)")
+    layout.add_argument("--folder", default=str(ROOT / "build" / "gds"), help="folder of the GDS files")
+
+    ring = command(
+        "ringcheck", "Check the substrate guard ring of a GDS against its netlist; ends in RING PASS or RING FAIL.", command_ringcheck
+    )
+    ring.add_argument("gds", help="GDS of the block")
+    ring.add_argument("netlist", help="SPICE netlist of the block; its subcircuits are read from the same folder")
+
+    gate_command = command(
+        "gate",
+        "Sweep the core alone at ss, -40 C and ff, 125 C and judge the sizing gates; exits 1 on GATE FAIL.",
+        command_gate,
+        sizing="designs/core.toml",
+        kit=True,
+    )
+    gate_command.add_argument("--folder", help="run folder (default build/gate)")
+
+    build = command("tables", "Build the device and junction tables from ngspice sweeps.", command_tables, kit=True)
+    build.add_argument(
+        "--folder",
+        default=tables_folder,
+        help="table folder; the tables built replace their old copies once every run succeeded, other files stay,"
+        " and the runs happen in FOLDER-runs, where a failed run leaves its log",
+    )
+    build.add_argument("--corner", action="append", help="one corner, repeat for more (default tt, ss and ff)")
+    build.add_argument("--temp", action="append", type=float, help="one temperature in C, repeat for more (default -40, 27 and 125)")
+
+    fit = command(
+        "fit",
+        "Fit eq. 1 of the paper to the tables, chart gmb/ID against VBS and predict the junction of the drawn n-well.",
+        command_fit,
+        sizing="designs/bdfvf.toml",
+    )
     fit.add_argument("--folder", default=tables_folder, help="table folder")
     fit.add_argument("--chart", default=str(ROOT / "build" / "fit" / "level1.png"), help="PNG chart")
     fit.add_argument("--csv", default=str(ROOT / "build" / "fit" / "level1.csv"), help="fit parameters")
-    fit.set_defaults(run=command_fit)
-    agree = commands.add_parser("check", help="compare the tables with ngspice operating points of the core")
+
+    agree = command(
+        "check",
+        "Compare ID, gm and gmb from the tables with ngspice operating points of the core;"
+        " ends in AGREEMENT PASS or AGREEMENT FAIL.",
+        command_check,
+        sizing="designs/core.toml",
+        kit=True,
+    )
     agree.add_argument("--folder", default=tables_folder, help="table folder")
     agree.add_argument("--run-folder", help="run folder (default build/agreement)")
-    agree.set_defaults(run=command_check)
-    size = commands.add_parser("size", help="size the whole block for one bias scheme from the tables")
-    size.add_argument("--scheme", default="b", help="bias scheme of the study: a, b or c (default b)")
-    size.add_argument("--ib", type=float, help="bias current Ib of scheme b in uA (default 1.6)")
-    size.add_argument("--folder", default=tables_folder, help="table folder")
-    size.add_argument("--out", default=str(ROOT / "designs" / "bdfvf.toml"), help="sizing TOML to write")
-    size.set_defaults(run=command_size)
-    ring = commands.add_parser("ringcheck", help="check the substrate guard ring of a GDS against its netlist")
-    ring.add_argument("gds", help="GDS of the block")
-    ring.add_argument("netlist", help="SPICE netlist of the block; its subcircuits are read from the same folder")
-    ring.set_defaults(run=command_ringcheck)
-    figures = commands.add_parser("plots", help="chart the transfer and the load step, schematic beside extracted")
-    figures.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNG and CSV files (default doc)")
-    figures.add_argument("--folder", default=str(ROOT / "build" / "plots"), help="run folder (default build/plots)")
-    figures.set_defaults(run=command_plots)
-    args = parser.parse_args(argv)
+
+    figures = command(
+        "plots",
+        "Chart the transfer and the load step of the schematic beside the R/C-extracted block"
+        " (run 'signoff extract signoff/bdfvf.toml bdfvf' first).",
+        command_plots,
+        kit=True,
+    )
+    figures.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNG and CSV files")
+    figures.add_argument("--folder", default=str(ROOT / "build" / "plots"), help="run folder")
+    return top
+
+
+def main(argv=None):
+    options = parser()
+    args = options.parse_args(argv)
+    for name, taken in (("design", args.takes_design), ("kit", args.takes_kit)):
+        if hasattr(args, name) and not taken:
+            options.error(f"{args.command} takes no --{name}")
     try:
         return args.run(args)
     except (design.DesignError, FileNotFoundError, ValueError, RuntimeError) as error:
-        print(f"blubuffersizer: {error}", file=sys.stderr)
+        message = " ".join(str(error).split())
+        print(f"blubuffersizer: {message}", file=sys.stderr)
         return 2

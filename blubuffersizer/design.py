@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -28,33 +29,79 @@ class DesignError(ValueError):
     pass
 
 
+def size(path, owner, row, key):
+    """A finite, positive length in um."""
+    if key not in row:
+        raise DesignError(f"{path}: {owner} has no {key}")
+    value = row[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{path}: {owner} has {key} = {value!r}, not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise DesignError(f"{path}: {owner} has {key} = {value}, not a finite positive size")
+    return float(value)
+
+
+def count(path, owner, row, key, default=None):
+    """A whole number of one or more."""
+    if key not in row:
+        if default is None:
+            raise DesignError(f"{path}: {owner} has no {key}")
+        return default
+    value = row[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{path}: {owner} has {key} = {value!r}, not a number")
+    if not math.isfinite(value) or value != int(value) or value < 1:
+        raise DesignError(f"{path}: {owner} has {key} = {value}, not a whole number of one or more")
+    return int(value)
+
+
+def table(path, data, key, owner=None):
+    row = data.get(key)
+    if not isinstance(row, dict):
+        raise DesignError(f"{path}: {owner or key} is missing or not a table")
+    return row
+
+
 def load(path=DEFAULT):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise DesignError(f"{path}: {error}") from error
-    try:
-        devices = {
-            name: Device(name, float(row["w"]), float(row["l"]), int(row["fingers"]))
-            for name, row in data["devices"].items()
+
+    rows = table(path, data, "devices")
+    if not rows:
+        raise DesignError(f"{path}: [devices] is empty")
+    devices = {}
+    for name, row in rows.items():
+        row = table(path, rows, name, f"device {name}")
+        owner = f"device {name}"
+        devices[name] = Device(
+            name, size(path, owner, row, "w"), size(path, owner, row, "l"), count(path, owner, row, "fingers")
+        )
+
+    row = table(path, data, "load", "[load]")
+    load_cap = {key: size(path, "[load]", row, key) for key in ("w", "l")}
+    load_cap["units"] = count(path, "[load]", row, "units")
+
+    row = table(path, data, "iref", "[iref]")
+    iref = {key: size(path, "[iref]", row, key) for key in ("w", "l")}
+    iref["segments"] = count(path, "[iref]", row, "segments", default=1)
+
+    caps = {}
+    rows = data.get("caps", {})
+    if not isinstance(rows, dict):
+        raise DesignError(f"{path}: caps is not a table")
+    for name in rows:
+        owner = f"capacitor {name}"
+        row = table(path, rows, name, owner)
+        caps[name] = {
+            "w": size(path, owner, row, "w"),
+            "l": size(path, owner, row, "l"),
+            "units": count(path, owner, row, "units"),
         }
-        load_cap = {key: data["load"][key] for key in ("w", "l", "units")}
-        iref = {key: data["iref"][key] for key in ("w", "l")}
-        iref["segments"] = int(data["iref"].get("segments", 1))
-        caps = {
-            name: {"w": float(row["w"]), "l": float(row["l"]), "units": int(row["units"])}
-            for name, row in data.get("caps", {}).items()
-        }
-        scheme = str(data["scheme"]) if "scheme" in data else None
-    except (KeyError, TypeError, ValueError) as error:
-        raise DesignError(f"{path}: missing or bad entry {error}") from error
-    for device in devices.values():
-        if device.w <= 0 or device.l <= 0 or device.fingers < 1:
-            raise DesignError(f"{path}: {device.name} has a size that is not positive")
-    if iref["segments"] < 1:
-        raise DesignError(f"{path}: iref has no segments")
-    for name, cap in caps.items():
-        if cap["w"] <= 0 or cap["l"] <= 0 or cap["units"] < 1:
-            raise DesignError(f"{path}: capacitor {name} has a size that is not positive")
+
+    scheme = data.get("scheme")
+    if scheme is not None and not isinstance(scheme, str):
+        raise DesignError(f"{path}: scheme = {scheme!r} is not a name")
     return {"devices": devices, "load": load_cap, "iref": iref, "caps": caps, "scheme": scheme}

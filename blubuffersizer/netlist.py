@@ -200,14 +200,21 @@ def top_lines(sizing):
     return lines
 
 
+def part(sizing, group, name, cell):
+    parts = sizing[group]
+    if name not in parts:
+        noun = "device" if group == "devices" else "capacitor"
+        raise NetlistError(f"cell {cell} needs {noun} {name}, which the sizing lacks")
+    return parts[name]
+
+
 def cell_lines(cell, sizing):
-    devices = sizing["devices"]
     if cell == TOP:
         return top_lines(sizing)
     if cell == "bdfvf_pair":
-        return [line for name, nodes in PAIR.items() for line in mos_lines(devices[name], nodes, PFET)]
+        return [line for name, nodes in PAIR.items() for line in mos_lines(part(sizing, "devices", name, cell), nodes, PFET)]
     if cell == "bdfvf_mirror":
-        return [line for name, nodes in MIRROR.items() for line in mos_lines(devices[name], nodes, NFET)]
+        return [line for name, nodes in MIRROR.items() for line in mos_lines(part(sizing, "devices", name, cell), nodes, NFET)]
     if cell == "bdfvf_load":
         unit = sizing["load"]
         return [
@@ -220,12 +227,13 @@ def cell_lines(cell, sizing):
     raise NetlistError(f"unknown cell {cell}")
 
 
-def write(cell, sizing, source, folder=ROOT / "cells"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell}.spice"
-    path.write_text(subckt(cell, cell_lines(cell, sizing), source))
-    return path
+def cells_of(sizing):
+    return [*PORTS, TOP] if sizing.get("scheme") else list(PORTS)
+
+
+def texts(sizing, source):
+    """Every cell of the sizing, built in full before any file is written."""
+    return {cell: subckt(cell, cell_lines(cell, sizing), source) for cell in cells_of(sizing)}
 
 
 def write_all(path=design.DEFAULT, folder=ROOT / "cells"):
@@ -235,5 +243,12 @@ def write_all(path=design.DEFAULT, folder=ROOT / "cells"):
         source = source.relative_to(ROOT)
     except ValueError:
         pass
-    cells = [*PORTS, TOP] if sizing.get("scheme") else list(PORTS)
-    return [write(cell, sizing, source, folder) for cell in cells]
+    cells = texts(sizing, source)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell, text in cells.items():
+        target = folder / f"{cell}.spice"
+        target.write_text(text)
+        written.append(target)
+    return written

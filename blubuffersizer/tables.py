@@ -1,16 +1,11 @@
-import os
-import shutil
-import tempfile
-import time
-import zipfile
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from . import ROOT, netlist, spice
+from . import ROOT, archive, netlist, spice, wells
+from .archive import read_arrays, write
 
 FOLDER = ROOT / "build" / "tables"
 CORNERS = ("tt", "ss", "ff")
@@ -151,75 +146,40 @@ def jobs(corners, temps, kinds=tuple(KINDS)):
     return sorted(found, key=lambda job: -len(KINDS[job[0]].vbs))
 
 
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
+def build(
+    folder=FOLDER, corners=CORNERS, temps=TEMPS, lengths=LENGTHS, kit=None, log=print, pool_size=None, run_folder=None
+):
+    """Every table and junction table of the corners and temperatures into folder once every run succeeded.
 
-
-def build(folder=FOLDER, corners=CORNERS, temps=TEMPS, lengths=LENGTHS, kit=None, log=print, pool_size=None):
-    """Every table and junction table into folder, which is replaced only when every run succeeded."""
-    from . import wells
-
+    Other files in folder are kept. The runs happen in run_folder/<job>, by default in
+    <folder>-runs beside folder, and a failed job's run folder is kept for its log.
+    """
     for corner in corners:
         if corner not in CORNERS:
             raise TableError(f"unknown corner {corner}; the tables hold {', '.join(CORNERS)}")
     spice.kit_library(kit)
-    folder = Path(folder)
-    folder.parent.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
-    runs = staging / "runs"
-    pool_size = pool_size or workers()
-    start = time.monotonic()
+    corners = tuple(dict.fromkeys(corners))
+    temps = tuple(dict.fromkeys(temps))
 
     def device_job(kind, corner, temp):
-        name = path_of("", kind, corner, temp).stem
-        arrays = run(kind, corner, temp, runs / name, lengths, kit)
-        write(arrays, path_of(staging, kind, corner, temp))
-        return name
+        def job(run_folder, staging):
+            path = path_of(staging, kind, corner, temp)
+            write(run(kind, corner, temp, run_folder, lengths, kit), path)
+            return path
+
+        return path_of("", kind, corner, temp).stem, job
 
     def well_job(corner, temp):
-        path = wells.table_path(staging, corner, temp)
-        wells.write(wells.run(corner, temp, runs / path.stem, kit), path)
-        return path.stem
+        def job(run_folder, staging):
+            path = wells.table_path(staging, corner, temp)
+            wells.write(wells.run(corner, temp, run_folder, kit), path)
+            return path
 
-    tasks = [(device_job, job) for job in jobs(corners, temps)]
-    tasks += [(well_job, (corner, temp)) for corner in corners for temp in temps]
-    try:
-        with ThreadPoolExecutor(max_workers=pool_size) as pool:
-            futures = [pool.submit(function, *arguments) for function, arguments in tasks]
-            try:
-                for done, future in enumerate(as_completed(futures), 1):
-                    log(f"[{done}/{len(tasks)}] {future.result()} {time.monotonic() - start:6.1f} s")
-            except BaseException:
-                for future in futures:
-                    future.cancel()
-                raise
-        shutil.rmtree(runs)
-    except BaseException:
-        # nothing of a failed build is left behind
-        shutil.rmtree(staging, ignore_errors=True)
-        raise
-    if folder.exists():
-        shutil.rmtree(folder)
-    staging.rename(folder)
-    seconds = time.monotonic() - start
-    log(f"built {len(tasks)} tables in {seconds:.1f} s on {pool_size} workers")
-    return seconds
+        return wells.table_path("", corner, temp).stem, job
 
-
-def write(arrays, path):
-    np.savez(path, **arrays)
-
-
-def read_arrays(path, error, noun="table"):
-    """Every array of an npz file, or error naming the file."""
-    try:
-        data = np.load(path, allow_pickle=False)
-        if not isinstance(data, np.lib.npyio.NpzFile):
-            raise ValueError("not an npz archive")
-        with data:
-            return {name: data[name] for name in data.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as problem:
-        raise error(f"{path}: unreadable {noun} ({problem})") from problem
+    work = [device_job(*job) for job in jobs(corners, temps)]
+    work += [well_job(corner, temp) for corner in corners for temp in temps]
+    return archive.build(folder, work, TableError, run_folder, log, pool_size)
 
 
 def load(kind, corner, temp, folder=FOLDER):

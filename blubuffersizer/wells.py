@@ -5,9 +5,8 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from . import spice
+from . import archive, spice
 from .layout.layers import LAYERS
-from .tables import read_arrays
 
 # n-well to substrate junction of the kit, anode on the substrate and cathode on the well
 MODEL = "sky130_fd_pr__model__parasitic__diode_pd2nw"
@@ -111,15 +110,14 @@ def write(arrays, path):
     Junction(arrays, path)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "wb") as handle:
-        np.savez(handle, **{key: np.asarray(arrays[key]) for key in ("v",) + TABLES + LABELS})
+    archive.write({key: np.asarray(arrays[key]) for key in ("v",) + TABLES + LABELS}, path)
 
 
 def load(folder, corner, temp):
     path = table_path(folder, corner, temp)
     if not path.is_file():
         raise WellError(f"{path}: junction table is missing")
-    junction = Junction(read_arrays(path, WellError, "junction table"), path)
+    junction = Junction(archive.read_arrays(path, WellError, "junction table"), path)
     if (junction.corner, junction.temp) != (corner, float(temp)):
         raise WellError(f"{path}: holds {junction.corner} {junction.temp:g} C, not {corner} {temp:g} C")
     return junction

@@ -92,7 +92,7 @@ def test_missing_capacitor_fails(tmp_path):
 def test_capacitor_without_units_fails(tmp_path):
     path = tmp_path / "bad.toml"
     path.write_text(bdfvf.text(sizing_of("b"), "test").replace("units = 2", "units = 0", 1))
-    with pytest.raises(design.DesignError, match="not positive"):
+    with pytest.raises(design.DesignError, match="capacitor cgi has units = 0"):
         design.load(path)
 
 
@@ -147,7 +147,8 @@ def test_resting_current_of_the_push_loop(monkeypatch):
 
 def test_a_push_gain_under_the_copy_ratio_fails(monkeypatch):
     fixed_bias(monkeypatch)
-    with pytest.raises(bdfvf.SizingError, match="copy ratio"):
+    # by hand: the least Ib is 18 uA * 0.15 / 0.5 = 5.4 uA
+    with pytest.raises(bdfvf.SizingError, match="Ib of 1.5 uA is outside 5.4 uA to 18 uA"):
         bdfvf.size_b(ib=1.5e-6, ceiling=18e-6, loop_gain=0.5)
 
 
@@ -211,5 +212,5 @@ def test_iref_segments_form_one_chain(tmp_path):
 def test_iref_without_segments_fails(tmp_path):
     path = tmp_path / "bad.toml"
     path.write_text(bdfvf.text(sizing_of("b"), "test").replace("[iref]\n", "[iref]\nsegments = 0\n").replace("segments = 1\n", ""))
-    with pytest.raises(design.DesignError, match="no segments"):
+    with pytest.raises(design.DesignError, match=r"\[iref\] has segments = 0"):
         design.load(path)

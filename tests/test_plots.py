@@ -104,3 +104,48 @@ write plain.raw v(in) v(out)
     plain = spice.read_raw(tmp_path / "plain" / "plain.raw", ["in", "out"])
     expected = (plain["out"][0] - plain["in"][0]) * 1e3
     assert run.traces["error_mv"][1] == pytest.approx(expected, abs=0.05)
+
+
+# worst deviation in a window and worst transfer error
+
+def load_run(times, deviations):
+    return plots.Run("schematic", 1.0, {"time": times, "deviation_mv": deviations})
+
+
+@pytest.mark.parametrize(
+    "deviations, worst",
+    [([3.0, -5.0], -5.0), ([-5.0, 3.0], -5.0), ([-3.0, 5.0], 5.0), ([5.0, -3.0], 5.0)],
+)
+def test_worst_deviation_keeps_its_sign(deviations, worst):
+    run = load_run([12e-6, 20e-6], deviations)
+    assert plots.worst_in(run, plots.STEP) == worst
+
+
+def test_points_outside_the_window_are_ignored():
+    start, stop = plots.STEP
+    times = [start - 1e-9, start, 15e-6, stop, stop + 1e-9]
+    run = load_run(times, [-40.0, 3.0, -5.0, 2.0, 40.0])
+    assert plots.worst_in(run, plots.STEP) == -5.0
+
+
+def test_empty_window_fails():
+    start, stop = plots.STEP
+    run = load_run([start - 1e-9, stop + 1e-9], [-40.0, 40.0])
+    with pytest.raises(plots.PlotError, match="schematic load step has no point between 10 and 25 us"):
+        plots.worst_in(run, plots.STEP)
+
+
+@pytest.mark.parametrize(
+    "errors, line",
+    [
+        ([3.0, -5.0], "worst error -5.000 mV at Vin = 1.2 V"),
+        ([-5.0, 3.0], "worst error -5.000 mV at Vin = 1.1 V"),
+        ([-3.0, 5.0], "worst error +5.000 mV at Vin = 1.2 V"),
+        ([5.0, -3.0], "worst error +5.000 mV at Vin = 1.1 V"),
+    ],
+)
+def test_summary_picks_the_largest_transfer_error(errors, line):
+    vin = [1.1, 1.2]
+    vout = [level + error / 1e3 for level, error in zip(vin, errors)]
+    run = plots.Run("schematic", 2.0, {"vin": vin, "vout": vout, "error_mv": errors})
+    assert plots.summary([run], []) == f"schematic  transfer: {line} (2.0 s)"

@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import gdstk
@@ -302,3 +303,82 @@ def test_netlist_that_cannot_be_read(tmp_path, capsys, text, message):
     code, last = run_command(gds, path, capsys)
     assert code == 2
     assert last.startswith("RING FAIL: ") and message in last
+
+
+# n-well count against the PMOS bulk nets
+
+SECOND_WELL = (8.0, 2.0, 8.0 + WELL, 2.0 + WELL)
+
+
+def test_two_wells_against_one_bulk_net_fail(tmp_path):
+    library = block()
+    rect(library.cells[0], "nwell", *SECOND_WELL)
+    text, verdict = check(tmp_path, library)
+    assert not verdict
+    assert "n-wells: 2 found, 1 in netlist (bulk nets nw)" in text
+    assert text.splitlines()[-1] == "RING FAIL: 2 n-wells found, the netlist holds 1"
+
+
+def test_one_well_against_two_bulk_nets_fails(tmp_path):
+    path = netlist(tmp_path)
+    path.write_text(path.read_text().replace(".ends", "XP2 a b nw2 nw2 sky130_fd_pr__pfet_01v8 w=1 l=0.5\n.ends"))
+    text, verdict = check(tmp_path, block(), netlist_path=path)
+    assert not verdict
+    assert "n-wells: 1 found, 2 in netlist (bulk nets nw, nw2)" in text
+    assert re.fullmatch(r"RING FAIL: 1 n-wells? found, the netlist holds 2", text.splitlines()[-1])
+
+
+# two rings around the block
+
+OUTER = (-3.0, -3.0, 19.0, 11.0)
+
+
+def chosen_line(box):
+    x0, y0, x1, y1 = box
+    return f"chosen ring: inside ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f}) um on net vss"
+
+
+def nested_block(order, inner_net="vss"):
+    library = block(with_ring=False)
+    drawn = [(OUTER, "vss"), (INNER, inner_net)]
+    if order == "inner first":
+        drawn.reverse()
+    for box, net in drawn:
+        ring(library.cells[0], box, net)
+    return library
+
+
+@pytest.mark.parametrize("order", ["outer first", "inner first"])
+def test_smaller_of_two_rings_is_chosen(tmp_path, order):
+    text, verdict = check(tmp_path, nested_block(order))
+    assert verdict, text
+    assert "closed p-tap rings: 2 (2 on vss)" in text
+    assert chosen_line(INNER) in text
+
+
+@pytest.mark.parametrize("order", ["outer first", "inner first"])
+def test_larger_ring_on_vss_is_chosen(tmp_path, order):
+    text, verdict = check(tmp_path, nested_block(order, inner_net="gnd"))
+    assert verdict, text
+    assert "closed p-tap rings: 2 (1 on vss)" in text
+    assert chosen_line(OUTER) in text
+
+
+# KLayout lists the rings in the same order however they were drawn, so the
+# extraction is replaced here to hand the check both list orders
+@pytest.mark.parametrize("inner_net, chosen", [("vss", INNER), ("gnd", OUTER)])
+@pytest.mark.parametrize("order", ["outer first", "inner first"])
+def test_ring_choice_ignores_list_order(tmp_path, monkeypatch, order, inner_net, chosen):
+    found = [
+        ringcheck.Ring(box=OUTER, area=22.0 * 14.0, nets=["vss"], licon=54, mcon=52),
+        ringcheck.Ring(box=INNER, area=16.0 * 8.0, nets=[inner_net], licon=38, mcon=36),
+    ]
+    if order == "inner first":
+        found.reverse()
+    layout = ringcheck.Layout(top="block", rings=found, devices=2, dummies=2, wells=1)
+    monkeypatch.setattr(ringcheck, "extract", lambda path: layout)
+    result = ringcheck.run(tmp_path / "block.gds", netlist(tmp_path))
+    text, verdict = ringcheck.report(result)
+    assert verdict, text
+    assert result.chosen.box == chosen
+    assert chosen_line(chosen) in text

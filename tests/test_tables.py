@@ -1,7 +1,15 @@
+import ast
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from blubuffersizer import cli, netlist, spice, tables
+from blubuffersizer import ROOT, archive, cli, netlist, spice, tables, wells
 
 
 @pytest.fixture(scope="module")
@@ -209,22 +217,212 @@ def test_table_of_wrong_shape_fails(tt_tables, tmp_path):
         tables.load("nfet", "tt", 27, tmp_path)
 
 
-def test_failed_run_leaves_no_tables(monkeypatch, tmp_path):
+def staged_run(kind, corner, temp, run_folder, lengths, kit):
+    (Path(run_folder) / "table.log").write_text("ngspice log\n")
+    return {"kind": np.array(kind), "corner": np.array(corner), "temp": np.array(float(temp))}
+
+
+def staged_well(corner, temp, folder, kit=None):
+    arrays = {key: np.zeros(2) for key in wells.TABLES}
+    arrays.update(v=np.array([0.0, 1.0]), corner=np.array(corner), temp=np.array(float(temp)), model=np.array(wells.MODEL))
+    return arrays
+
+
+@pytest.fixture
+def staged(monkeypatch):
+    monkeypatch.setattr(tables, "run", staged_run)
+    monkeypatch.setattr(wells, "run", staged_well)
+
+
+def earlier_folder(tmp_path):
     folder = tmp_path / "tables"
     folder.mkdir()
-    (folder / "earlier.npz").write_text("kept")
+    for name, text in (("earlier.npz", "kept"), ("nfet_tt_27.npz", "old table"), ("notes.txt", "notes")):
+        (folder / name).write_text(text)
+    return folder
+
+
+def contents(folder):
+    return {path.name: path.read_text() for path in folder.iterdir()}
+
+
+def test_partial_build_keeps_other_tables_and_files(staged, tmp_path):
+    folder = earlier_folder(tmp_path)
+    rebuilt = tables.path_of(folder, "nfet", "tt", 27)
+    kept = tables.path_of(folder, "nfet", "ss", 27)
+    kept.write_bytes(b"ss table")
+    past = time.time() - 3600
+    for path in folder.iterdir():
+        os.utime(path, (past, past))
+
+    tables.build(folder, corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
+    names = ["earlier.npz", "nfet_ss_27.npz", "nfet_tt_27.npz", "notes.txt", "pfet_tt_27.npz", "wells_tt_27.npz"]
+    assert sorted(path.name for path in folder.iterdir()) == names
+    assert kept.read_bytes() == b"ss table"
+    assert (folder / "earlier.npz").read_text() == "kept" and (folder / "notes.txt").read_text() == "notes"
+    for name in ("earlier.npz", "nfet_ss_27.npz", "notes.txt"):
+        assert (folder / name).stat().st_mtime == pytest.approx(past, abs=1)
+    assert rebuilt.stat().st_mtime > past + 60
+    assert str(tables.read_arrays(rebuilt, tables.TableError)["kind"]) == "nfet"
+    assert wells.load(folder, "tt", 27).corner == "tt"
+
+
+def test_successful_build_removes_its_run_folders(monkeypatch, tmp_path):
+    used = []
+
+    def recording(kind, corner, temp, run_folder, lengths, kit):
+        used.append(Path(run_folder))
+        return staged_run(kind, corner, temp, run_folder, lengths, kit)
+
+    monkeypatch.setattr(tables, "run", recording)
+    monkeypatch.setattr(wells, "run", staged_well)
+    tables.build(tmp_path / "tables", corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
+    assert sorted(used) == [tmp_path / "tables-runs" / name for name in ("nfet_tt_27", "pfet_tt_27")]
+    assert [path.name for path in tmp_path.iterdir()] == ["tables"]
+
+
+def test_run_folder_is_chosen_and_kept_when_it_existed(monkeypatch, tmp_path):
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    (runs / "other").mkdir()
+    used = []
+
+    def recording(kind, corner, temp, run_folder, lengths, kit):
+        used.append(Path(run_folder))
+        return staged_run(kind, corner, temp, run_folder, lengths, kit)
+
+    monkeypatch.setattr(tables, "run", recording)
+    monkeypatch.setattr(wells, "run", staged_well)
+    tables.build(tmp_path / "tables", corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None, run_folder=runs)
+    assert sorted(used) == [runs / "nfet_tt_27", runs / "pfet_tt_27"]
+    assert [path.name for path in runs.iterdir()] == ["other"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["runs", "tables"]
+
+
+def test_failed_run_leaves_the_folder_and_its_log(monkeypatch, tmp_path):
+    folder = earlier_folder(tmp_path)
+    before = contents(folder)
     calls = []
 
     def failing(kind, corner, temp, run_folder, lengths, kit):
         calls.append(kind)
-        raise spice.SpiceError("ngspice failed: singular matrix")
+        # the log as spice.run leaves it before it finds the failure
+        (Path(run_folder) / "table.log").write_text("Warning: singular matrix:  check node b\n")
+        raise spice.SpiceError("ngspice failed: Warning: singular matrix:  check node b")
 
     monkeypatch.setattr(tables, "run", failing)
-    with pytest.raises(spice.SpiceError):
+    monkeypatch.setattr(wells, "run", staged_well)
+    with pytest.raises(tables.TableError) as caught:
         tables.build(folder, corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
-    assert calls
+    message = str(caught.value)
+    assert calls and "\n" not in message
+    assert re.fullmatch(r"[np]fet_tt_27: ngspice failed: Warning: singular matrix: check node b; log in \S+", message)
+    log = Path(message.rsplit("; log in ", 1)[1])
+    assert log.is_file() and log.name == "table.log"
+    assert contents(folder) == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["tables", "tables-runs"]
+    assert list((tmp_path / "tables-runs").iterdir()) == [log.parent]
+
+
+@pytest.mark.parametrize(
+    "element, failure",
+    [("m1 d d 0 0 nosuchmodel w=1u l=1u", "ngspice exited"), ("c1 a b 1p", "ngspice failed: Warning: singular matrix")],
+)
+def test_failed_ngspice_run_names_its_log(monkeypatch, tmp_path, element, failure):
+    folder = earlier_folder(tmp_path)
+    before = contents(folder)
+    deck = f"failing table\nvd d 0 1\nr1 d 0 1k\n{element}\n.control\nop\n.endc\n.end\n"
+
+    def failing(kind, corner, temp, run_folder, lengths, kit):
+        if kind == "nfet":
+            spice.run(deck, run_folder, "table")
+        return staged_run(kind, corner, temp, run_folder, lengths, kit)
+
+    monkeypatch.setattr(tables, "run", failing)
+    monkeypatch.setattr(wells, "run", staged_well)
+    with pytest.raises(tables.TableError) as caught:
+        tables.build(folder, corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
+    message = str(caught.value)
+    log = tmp_path / "tables-runs" / "nfet_tt_27" / "table.log"
+    assert message.startswith(f"nfet_tt_27: {failure}") and "\n" not in message
+    assert message.count(str(log)) == 1 and log.is_file()
+    assert contents(folder) == before
+    assert list((tmp_path / "tables-runs").iterdir()) == [log.parent]
+
+
+def test_failure_without_a_log_leaves_nothing(monkeypatch, tmp_path):
+    folder = earlier_folder(tmp_path)
+    before = contents(folder)
+
+    def failing(kind, corner, temp, run_folder, lengths, kit):
+        if kind == "pfet":
+            raise spice.SpiceError("ngspice is not on PATH")
+        return staged_run(kind, corner, temp, run_folder, lengths, kit)
+
+    monkeypatch.setattr(tables, "run", failing)
+    monkeypatch.setattr(wells, "run", staged_well)
+    with pytest.raises(tables.TableError, match=r"^pfet_tt_27: ngspice is not on PATH$"):
+        tables.build(folder, corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
+    assert contents(folder) == before
     assert [path.name for path in tmp_path.iterdir()] == ["tables"]
-    assert [path.name for path in folder.iterdir()] == ["earlier.npz"]
+
+
+def test_corner_and_temperature_given_twice_run_once(monkeypatch, tmp_path):
+    used = []
+
+    def recording(kind, corner, temp, run_folder, lengths, kit):
+        used.append(kind)
+        return staged_run(kind, corner, temp, run_folder, lengths, kit)
+
+    monkeypatch.setattr(tables, "run", recording)
+    monkeypatch.setattr(wells, "run", staged_well)
+    tables.build(tmp_path / "tables", corners=("tt", "tt"), temps=(27, 27.0), lengths=(1.0,), log=lambda line: None)
+    assert sorted(used) == ["nfet", "pfet"]
+
+
+def test_job_given_twice_fails_before_any_run(tmp_path):
+    work = [("nfet_tt_27", lambda *args: pytest.fail("a run started"))] * 2
+    with pytest.raises(tables.TableError, match="nfet_tt_27 given more than once"):
+        archive.build(tmp_path / "tables", work, tables.TableError, log=lambda line: None)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_run_folder_that_is_a_file_fails_before_any_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(tables, "run", lambda *args: pytest.fail("a run started"))
+    runs = tmp_path / "runs"
+    runs.write_text("not a folder")
+    with pytest.raises(tables.TableError, match="runs is not a folder"):
+        tables.build(tmp_path / "tables", corners=("tt",), temps=(27,), log=lambda line: None, run_folder=runs)
+    assert [path.name for path in tmp_path.iterdir()] == ["runs"]
+
+
+def package_imports(module):
+    """Modules of the package that a module imports anywhere in its text."""
+    tree = ast.parse((ROOT / "blubuffersizer" / f"{module}.py").read_text())
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            source = "." * node.level + (node.module or "")
+            if source in (".", "blubuffersizer"):
+                found |= {alias.name for alias in node.names}
+            elif source.startswith("."):
+                found.add(source[1:].split(".")[0])
+            elif source.startswith("blubuffersizer."):
+                found.add(source.split(".")[1])
+        elif isinstance(node, ast.Import):
+            found |= {alias.name.split(".")[1] for alias in node.names if alias.name.startswith("blubuffersizer.")}
+    return found
+
+
+def test_tables_and_wells_import_without_a_circle():
+    assert {"archive", "wells"} <= package_imports("tables")
+    assert "archive" in package_imports("wells") and "tables" not in package_imports("wells")
+    assert not {"tables", "wells"} & package_imports("archive")
+    for module in ("wells", "tables", "archive"):
+        result = subprocess.run(
+            [sys.executable, "-c", f"import blubuffersizer.{module}"], capture_output=True, text=True, cwd=ROOT
+        )
+        assert result.returncode == 0, result.stderr
 
 
 def test_unknown_kit_and_missing_pdk_fail_before_any_run(monkeypatch, tmp_path):

@@ -1,7 +1,7 @@
+import importlib
 from pathlib import Path
 
-from .. import ROOT, design
-import importlib
+from .. import ROOT, design, netlist
 
 # module of this package that draws each cell with draw(sizing) -> gdstk.Library
 BUILDERS = {
@@ -24,12 +24,26 @@ def builder(name):
 
 
 def write_all(path=design.DEFAULT, folder=ROOT / "build" / "gds", names=None):
+    names = list(names or BUILDERS)
+    drawers = {name: builder(name) for name in names}
     sizing = design.load(path)
+
+    # the layout draws what the schematic holds, so the schematic's checks
+    # name a missing device before anything is drawn
+    for name in names:
+        netlist.cell_lines(name, sizing)
+
+    libraries = {}
+    for name, draw in drawers.items():
+        try:
+            libraries[name] = draw(sizing)
+        except KeyError as error:
+            raise CellError(f"cell {name} needs {error}, which the sizing lacks") from error
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in names or BUILDERS:
-        library = builder(name)(sizing)
+    for name, library in libraries.items():
         target = folder / f"{name}.gds"
         library.write_gds(str(target))
         written.append(target)

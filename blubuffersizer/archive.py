@@ -1,0 +1,124 @@
+import os
+import shutil
+import tempfile
+import time
+import zipfile
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+
+def write(arrays, path):
+    # through a handle, so np.savez appends no .npz to another name
+    with open(path, "wb") as handle:
+        np.savez(handle, **arrays)
+
+
+def read_arrays(path, error, noun="table"):
+    """Every array of an npz file, or error naming the file."""
+    try:
+        data = np.load(path, allow_pickle=False)
+        if not isinstance(data, np.lib.npyio.NpzFile):
+            raise ValueError("not an npz archive")
+        with data:
+            return {name: data[name] for name in data.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as problem:
+        raise error(f"{path}: unreadable {noun} ({problem})") from problem
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def runs_of(folder):
+    """Default home of the run folders of a build into folder."""
+    folder = Path(os.path.abspath(folder))
+    return folder.with_name(f"{folder.name}-runs")
+
+
+def failure(name, problem, run, error):
+    """One-line error of a failed job that names its log, or None for the log when it wrote none."""
+    text = " ".join(str(problem).split()) or type(problem).__name__
+    logs = sorted(run.glob("*.log")) if run.is_dir() else []
+    if not logs:
+        return error(f"{name}: {text}"), None
+    if str(logs[0]) not in text:
+        text += f"; log in {logs[0]}"
+    return error(f"{name}: {text}"), run
+
+
+def build(folder, jobs, error, run_folder=None, log=print, pool_size=None):
+    """Run every job on a thread pool and place the files they staged into folder once all succeeded.
+
+    A job is a pair (name, function). The function is called with its own run folder,
+    run_folder/name, and the staging folder, and returns the path of the file it wrote there.
+    """
+    folder = Path(os.path.abspath(folder))
+    runs = Path(os.path.abspath(run_folder)) if run_folder is not None else runs_of(folder)
+    names = [name for name, _ in jobs]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise error(f"{', '.join(twice)} given more than once")
+    for path in (folder, runs):
+        if path.exists() and not path.is_dir():
+            raise error(f"{path} is not a folder")
+    runs_existed = runs.exists()
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
+    pool_size = pool_size or workers()
+    start = time.monotonic()
+
+    def attempt(name, function):
+        # a log left by an earlier build would be taken for this run's own
+        run = runs / name
+        shutil.rmtree(run, ignore_errors=True)
+        run.mkdir(parents=True)
+        path = Path(function(run, staging))
+        if path.parent != staging or not path.is_file():
+            raise error(f"{path} is not a file in the staging folder")
+        return path
+
+    def clean(keep=None):
+        for name in names:
+            if runs / name != keep:
+                shutil.rmtree(runs / name, ignore_errors=True)
+        if not runs_existed:
+            try:
+                runs.rmdir()
+            except OSError:
+                pass
+
+    staged = []
+    kept = None
+    try:
+        with ThreadPoolExecutor(max_workers=pool_size) as pool:
+            futures = {pool.submit(attempt, name, function): name for name, function in jobs}
+            try:
+                for done, future in enumerate(as_completed(futures), 1):
+                    name = futures[future]
+                    try:
+                        staged.append(future.result())
+                    except Exception as problem:
+                        wrapped, kept = failure(name, problem, runs / name, error)
+                        raise wrapped from problem
+                    log(f"[{done}/{len(jobs)}] {name} {time.monotonic() - start:6.1f} s")
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
+    except BaseException:
+        # the pool has drained, so no run still writes into what is removed here
+        shutil.rmtree(staging, ignore_errors=True)
+        clean(keep=kept)
+        raise
+
+    # files the build did not stage stay in the folder
+    folder.mkdir(exist_ok=True)
+    for path in staged:
+        os.replace(path, folder / path.name)
+    shutil.rmtree(staging)
+    clean()
+    seconds = time.monotonic() - start
+    log(f"built {len(jobs)} tables in {seconds:.1f} s on {pool_size} workers")
+    return seconds

@@ -17,17 +17,17 @@ The tool itself is `python -m blubuffersizer COMMAND` with these commands:
 
 | command | job |
 |---|---|
-| `size [--scheme a\|b\|c] [--out FILE]` | sizes the whole block for one bias scheme of the study from the tables and writes its sizing (default scheme b into `designs/bdfvf.toml`) |
+| `size [--scheme a\|b\|c] [--ib UA] [--out FILE]` | sizes the whole block for one bias scheme of the study from the tables, around the core of the sizing given by `--design` (default `designs/core.toml`); scheme b is written to `designs/bdfvf.toml` and schemes a and c to `designs/attempts/a.toml` and `c.toml` unless `--out` names a file |
 | `netlist [--folder DIR]` | writes the schematic of every cell to `cells/`, the top cell `bdfvf` included when the sizing names a bias scheme |
-| `layout [CELL ...]` | draws the cells into `build/gds/`, the top cell `bdfvf` among them |
+| `layout [CELL ...] [--folder DIR]` | draws the cells into `build/gds/`, the top cell `bdfvf` among them (`layout --help` lists the cells) |
 | `ringcheck GDS NETLIST` | checks that one closed p-tap ring on `vss` holds every NMOS device and n-well of the top cell, with the netlist's counts; ends in `RING PASS` or `RING FAIL: reason` |
 | `plots [--out DIR]` | charts the transfer and the load step of the schematic beside the R/C-extracted block (run `signoff extract signoff/bdfvf.toml bdfvf` first) into `doc/` |
-| `gate` | sweeps the core alone at ss, -40 C, Vin = 1.1 V and at ff, 125 C, Vin = 1.5 V and judges the sizing gates |
-| `tables` | builds the device tables of pfet_01v8 and nfet_01v8 and the n-well junction tables into `build/tables/` (about a minute on 8 cores) |
+| `gate` | sweeps the core alone at ss, -40 C, Vin = 1.1 V and at ff, 125 C, Vin = 1.5 V and judges the sizing gates; ends in `GATE PASS` or `GATE FAIL` (exit 1) |
+| `tables [--corner C] [--temp T] [--folder DIR]` | builds the device tables of pfet_01v8 and nfet_01v8 and the n-well junction tables into `build/tables/` (about a minute on 8 cores); the tables built replace their old copies once every run has succeeded, other files stay, and a failed run leaves its log in `DIR-runs/` |
 | `fit` | fits eq. 1 of the paper to the tables, charts gmb/ID against VBS and predicts the junction of the drawn n-well |
 | `check` | compares ID, gm and gmb from the tables with ngspice operating points of the core and of MP1 with its bulk moved; ends in `AGREEMENT PASS` or `AGREEMENT FAIL` |
 
-Each takes `--design FILE` to read another sizing, and the simulating commands take `--kit NAME` for the kit under `$PDK_ROOT` (only sky130A is known).
+`--design FILE` and `--kit NAME` may stand before or after the command. The commands that read a sizing take `--design`: `size`, `gate` and `check` read the core and default to `designs/core.toml` (the block's 40 um pair fingers lie outside the band where the tables scale), while `netlist`, `layout` and `fit` default to `designs/bdfvf.toml`. The simulating commands take `--kit` for the kit under `$PDK_ROOT` (only sky130A is known). A command refuses an option it does not read, checks its output paths before any work, and on an error writes nothing and exits non-zero with a one-line message. `python -m blubuffersizer COMMAND --help` shows each command's options and defaults.
 
 ## Requirements
 
