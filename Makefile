@@ -17,11 +17,14 @@ $(VENV)/installed: pyproject.toml
 
 build: tables sizing netlists layouts ringcheck
 
-# the block from the tables; the attempts of the bias study beside it
+# the block (scheme b) and the other attempts of the bias study from the tables
 sizing: $(TABLES)
 	$(PYTHON) -m blubuffersizer size --scheme b --out $(DESIGN)
-	$(PYTHON) -m blubuffersizer size --scheme a --out designs/attempts/a.toml
-	$(PYTHON) -m blubuffersizer size --scheme c --out designs/attempts/c.toml
+	$(PYTHON) -m blubuffersizer size --scheme a
+	$(PYTHON) -m blubuffersizer size --scheme c
+	$(PYTHON) -m blubuffersizer size --scheme d
+	$(PYTHON) -m blubuffersizer size --scheme d --targets designs/targets/e.toml --out designs/attempts/e.toml
+	$(PYTHON) -m blubuffersizer size --scheme d --targets designs/targets/f.toml --out designs/attempts/f.toml
 
 netlists: $(VENV)/installed sizing
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) netlist

@@ -306,29 +306,45 @@ def size_c(table_folder=tables.FOLDER, kit=None, core=CORE, k=20, m=20, fold=10)
     }
 
 
-SIZERS = {"a": size_a, "b": size_b, "c": size_c}
+def size_d(**options):
+    from . import scheme_d
+
+    return scheme_d.size_d(**options)
 
 
-# where each scheme's sizing is written unless the caller names a file
-OUTPUTS = {
-    "a": ROOT / "designs" / "attempts" / "a.toml",
-    "b": ROOT / "designs" / "bdfvf.toml",
-    "c": ROOT / "designs" / "attempts" / "c.toml",
-}
+SIZERS = {"a": size_a, "b": size_b, "c": size_c, "d": size_d}
+
+
+# where each attempt is written unless the caller names a file; the block's
+# own sizing is written only when it is named
+OUTPUTS = {scheme: ROOT / "designs" / "attempts" / f"{scheme}.toml" for scheme in SIZERS}
+
+# options that only some schemes take
+OPTIONS = {"ib": ("b",), "targets": ("d",)}
 
 
 def size(scheme, table_folder=tables.FOLDER, kit=None, core=CORE, **options):
     if scheme not in SIZERS:
         raise SizingError(f"unknown bias scheme {scheme}; the tool sizes {', '.join(SIZERS)}")
-    if options and scheme != "b":
-        raise SizingError(f"scheme {scheme} takes no {', '.join(options)}")
+    refused = [name for name in options if scheme not in OPTIONS.get(name, ())]
+    if refused:
+        raise SizingError(f"scheme {scheme} takes no {', '.join(refused)}")
     return SIZERS[scheme](table_folder=table_folder, kit=kit, core=core, **options)
 
 
 def summary(sizing):
     notes = ", ".join(f"{key} {value:.4g}" for key, value in sizing["notes"].items())
     count = sum(device["fingers"] for device in sizing["devices"].values())
-    return f"scheme {sizing['scheme']}: {count} MOS fingers; {notes}"
+    lines = [f"scheme {sizing['scheme']}: {count} MOS fingers; {notes}"]
+    where = sizing.get("where", {})
+    if "iq_worst_ua" in where:
+        notes = sizing["notes"]
+        lines.append(
+            f"predicted quiescent current {notes['iq_nominal_ua']:.3f} uA at tt, 27 C, 1.8 V and"
+            f" {notes['iq_worst_ua']:.3f} uA at worst ({where['iq_worst_ua']})"
+        )
+        lines.append(f"push ceiling {notes['push_margin']:.3f} times load and core at the weakest ({where['push_margin']})")
+    return "\n".join(lines)
 
 
 def text(sizing, source):

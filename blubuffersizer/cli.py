@@ -141,11 +141,14 @@ def command_size(args):
     out = Path(args.out) if args.out else bdfvf.OUTPUTS[args.scheme]
     writable(out)
     options = {"ib": args.ib * 1e-6} if args.ib is not None else {}
+    if args.targets is not None:
+        options["targets"] = Path(args.targets)
     sizing = bdfvf.size(
         args.scheme, table_folder=args.folder, kit=kit_of(args), core=design_of(args, design.CORE), **options
     )
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(bdfvf.text(sizing, f"size --scheme {args.scheme}"))
+    source = f"size --scheme {args.scheme}" + (f" --targets {args.targets}" if args.targets else "")
+    out.write_text(bdfvf.text(sizing, source))
     print(bdfvf.summary(sizing))
     print(f"wrote {out}")
     return 0
@@ -223,12 +226,13 @@ def parser():
         sizing="designs/core.toml",
         kit=True,
     )
-    size.add_argument("--scheme", default="b", help="bias scheme of the study: a, b or c")
+    size.add_argument("--scheme", default="b", help="bias scheme of the study: a, b, c or d")
     size.add_argument("--ib", type=float, help="bias current Ib of scheme b in uA (the sizing's own 1.6 when not given)")
+    size.add_argument("--targets", help="named targets of scheme d (designs/targets/d.toml, attempt d, when not given)")
     size.add_argument("--folder", default=tables_folder, help="table folder")
     size.add_argument(
         "--out",
-        help="sizing TOML to write (scheme b: designs/bdfvf.toml, a and c: designs/attempts/SCHEME.toml)",
+        help="sizing TOML to write (designs/attempts/SCHEME.toml when not given)",
     )
 
     writer = command("netlist", "Write the schematic of every cell of a sizing.", command_netlist, sizing="designs/bdfvf.toml")

@@ -35,10 +35,7 @@ TOP_PORTS = "in out vdd vss"
 
 # supply-independent reference: MPR3 holds the VGS of MNR1 across the iref
 # resistor, and MNR5, a long stack that leaves the cell no latched state,
-# compares the MNR1 current with the MPR2 copy at d. MPS, a long pfet with
-# its gate on r, always feeds current into d: all of it while the cell is
-# dead and r sits at vss, a small part once r is up. The cell therefore has
-# no zero-current state and needs no start-up switch. CD makes d the dominant
+# compares the MNR1 current with the MPR2 copy at d. CD makes d the dominant
 # pole of the loop; without it the cell rings at about 1 MHz
 REFERENCE = {
     "mpr1": ("e", "e", "vdd", "vdd", "p"),
@@ -48,9 +45,24 @@ REFERENCE = {
     "mpr3": ("r", "e", "vdd", "vdd", "p"),
     "mpr4": ("nb", "e", "vdd", "vdd", "p"),
     "mnb": ("nb", "nb", "vss", "vss", "n"),
-    "mps": ("d", "r", "vdd", "vdd", "p"),
 }
 REFERENCE_CAPS = {"cd": ("d", "vss")}
+
+# start-up of schemes b and c: MPS, a long pfet with its gate on r, always
+# feeds current into d, all of it while the cell is dead and r sits at vss
+# and a part once r is up, so the cell has no zero-current state. That part
+# adds to the balance at d and rises with the supply
+GATED_STARTUP = {"mps": ("d", "r", "vdd", "vdd", "p")}
+
+# start-up of scheme d: MNS sinks a copy of the leak of MPK from e. The loop
+# sets e by the balance at d alone and MNR5 carries what MNS leaves of the
+# MPR1 current, so the sink starts a dead cell and never moves the unit
+# current, whatever the supply does to MPK. It must stay below one unit
+SINK_STARTUP = {
+    "mpk": ("k", "vss", "vdd", "vdd", "p-series"),
+    "mnk": ("k", "k", "vss", "vss", "n"),
+    "mns": ("e", "k", "vss", "vss", "n"),
+}
 
 # MP3 as fingers of the diode MP7 at w, and the copy of the MN4 current
 # that schemes b and c fold from f
@@ -86,6 +98,7 @@ SCHEMES = {
             "mn10": ("w", "nb", "vss", "vss", "n"),
             "mn12": ("g", "nb", "vss", "vss", "n"),
             **REFERENCE,
+            **GATED_STARTUP,
         },
         "caps": {**DAMPING, **FEEDBACK, **REFERENCE_CAPS},
     },
@@ -102,8 +115,25 @@ SCHEMES = {
             "mpt": ("t", "e", "vdd", "vdd", "p"),
             "mn12": ("g", "nb", "vss", "vss", "n"),
             **REFERENCE,
+            **GATED_STARTUP,
         },
         "caps": {**DAMPING, **REFERENCE_CAPS},
+    },
+    "d": {
+        "pair_y": "y",
+        "resistor": ("r", "vss"),
+        "mos": {
+            **PUSH,
+            "mp9": ("w", "f", "vdd", "vdd", "p"),
+            # MN10C holds the drains of MN10 a little below r, so the
+            # supply, which moves w, no longer reaches Ib through them
+            "mn10": ("w10", "nb", "vss", "vss", "n"),
+            "mn10c": ("w", "r", "w10", "vss", "n"),
+            "mn12": ("g", "nb", "vss", "vss", "n"),
+            **REFERENCE,
+            **SINK_STARTUP,
+        },
+        "caps": {**DAMPING, **FEEDBACK, **REFERENCE_CAPS},
     },
 }
 

@@ -57,6 +57,38 @@ def kit_library(kit=None):
     return path
 
 
+# resistor and capacitor corner of each process corner, as the specification pairs them
+RESCAP = {"tt": ("nom", "nom"), "ss": ("high", "high"), "ff": ("low", "low")}
+RESCAP_FILES = {"nom": "typical", "high": "high", "low": "low"}
+
+
+def corner_lines(process, res=None, cap=None, kit=None):
+    """Model includes of one process corner with its resistor and capacitor corners."""
+    library = kit_library(kit).parent
+    res, cap = res or RESCAP[process][0], cap or RESCAP[process][1]
+    for value in (res, cap):
+        if value not in RESCAP_FILES:
+            raise SpiceError(f"unknown resistor or capacitor corner {value}; the kit has {', '.join(RESCAP_FILES)}")
+    continuous = library / "continuous"
+    rescap = library / "rescap" / f"res_{RESCAP_FILES[res]}__cap_{RESCAP_FILES[cap]}"
+    lines = [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    includes = [
+        continuous / f"parameters_fet_{process}.spice",
+        continuous / f"parameters_res_{res}.spice",
+        continuous / f"parameters_cap_{cap}.spice",
+        *(continuous / f"models_{name}.spice" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        library / "corners" / f"{process}.spice",
+        library / "corners" / process / "specialized_cells.spice",
+        rescap.with_name(rescap.name + ".spice"),
+        rescap.with_name(rescap.name + "__lin.spice"),
+    ]
+    for path in includes:
+        if not path.is_file():
+            raise SpiceError(f"kit model file {path} is missing")
+    return lines + [f'.include "{path}"' for path in includes]
+
+
 def check_log(text):
     for line in text.splitlines():
         for pattern in FAILURES:

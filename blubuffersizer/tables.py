@@ -10,7 +10,7 @@ from .archive import read_arrays, write
 FOLDER = ROOT / "build" / "tables"
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
-LENGTHS = (0.15, 0.2, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+LENGTHS = (0.15, 0.2, 0.25, 0.3, 0.35, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 W_REF = 10.0
 
 # finger widths that scale from W_REF; narrower fingers fall into other

@@ -366,7 +366,7 @@ The unit current into one MNB-sized sink is 97.4 nA at tt, 27 C, 1.8 V (``python
 Bias study
 ----------
 
-The paper's Fig. 4 drives MP3 from ``y``, which leaves the quiescent current to the supply and the temperature. Three schemes were sized by the tool and run on the schematic at every corner and condition of the binding rows. Each attempt is written by ``python -m blubuffersizer size --scheme X --out designs/attempts/X.toml`` (scheme b is ``designs/bdfvf.toml``), its netlists by ``python -m blubuffersizer --design designs/attempts/X.toml netlist --folder build/attempts/X``, and each bench by ``signoff sim signoff/bdfvf.toml BENCH --schematic --samples 0 -D cells=build/attempts/X``. The tables give the worst figure of each row over all its conditions and where it falls. Attempt a has no nodes ``r``, ``d`` and ``e``, so ngspice ignores the benches' ``.nodeset`` there.
+The paper's Fig. 4 drives MP3 from ``y``, which leaves the quiescent current to the supply and the temperature. Four schemes were sized by the tool and run on the schematic at every corner and condition of the binding rows, scheme d in three attempts (d, e and f). Each attempt is written by ``python -m blubuffersizer size --scheme X`` to ``designs/attempts/X.toml`` (scheme b, the block, with ``--out designs/bdfvf.toml``), its netlists by ``python -m blubuffersizer --design designs/attempts/X.toml netlist --folder build/attempts/X``, and each bench by ``signoff sim signoff/bdfvf.toml BENCH --schematic --samples 0 -D cells=build/attempts/X``. The tables give the worst figure of each row over all its conditions and where it falls. Attempt a has no nodes ``r``, ``d`` and ``e``, so ngspice ignores the benches' ``.nodeset`` there.
 
 Attempt a
 ~~~~~~~~~
@@ -556,10 +556,290 @@ Scheme c replaces the subtraction at ``w`` by a translinear loop. MN6/MN6C copy 
 
 The quiescent current and the error nearly hold, but the push gain of the product law grows as I1 falls, so the loop peaks up to 39.4 dB while sourcing 10 uA, and the output does not hold under the load at any condition.
 
+Attempts d, e and f
+~~~~~~~~~~~~~~~~~~~
+
+The three attempts of scheme d keep the core, the damping of the replica loop and the VGS/R reference cell of scheme b, and change what the review of attempt d asked for. Each is written by ``python -m blubuffersizer size --scheme d --targets designs/targets/X.toml --out designs/attempts/X.toml`` (attempt d from the default targets).
+
+.. list-table:: Devices of scheme d that differ from scheme b
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+     - W/L per finger (um)
+     - role
+   * - MP3, MP7
+     - ``out``, ``w``
+     - ``w``
+     - ``vdd``
+     - 1/0.6
+     - push and its diode, half the gate area of scheme b
+   * - MN10, MN10C
+     - ``w10``, ``w``
+     - ``nb``, ``r``
+     - ``vss``, ``w10``
+     - 2/4, 8/1
+     - Ib sink under a cascode, so ``w``, which follows the supply, no longer reaches Ib
+   * - MN12
+     - ``g``
+     - ``nb``
+     - ``vss``
+     - 2/16
+     - floor of the replica current at a quarter unit
+   * - MPK
+     - ``k``
+     - ``vss``
+     - ``vdd``
+     - 0.5/20, six in series
+     - leak of the start-up
+   * - MNK, MNS
+     - ``k``, ``e``
+     - ``k``
+     - ``vss``
+     - 2/4, 0.5/L
+     - diode of the leak, and the sink from ``e`` that starts the reference
+
+MPS is gone. The reference loop sets ``e`` by the balance at ``d`` alone, and MNR5 carries whatever MNS leaves of the MPR1 current, so a sink at ``e`` starts a dead cell without entering the unit current, however the supply moves the leak of MPK. The reference has six iref bodies (unit current 56.2 nA at tt, 27 C, 1.8 V).
+
+The supply no longer reaches Ib. Study runs of the reference with MN10 at 16 fingers, not kept in the project, gave these spreads of Ib over tt, ss and ff, -40 C, 27 C and 125 C and 1.62 V, 1.8 V and 1.98 V. k is Ib at the quiescent-current corner over the least Ib at 1.62 V. The crossings pair fast transistors with high R and C and slow ones with low R and C.
+
+.. list-table:: Ib over the grid, study runs of the reference alone
+   :header-rows: 1
+
+   * - reference
+     - largest move from 1.62 V to 1.98 V
+     - spread over the grid
+     - k at ff, 125 C, 1.98 V
+     - greatest at 1.98 V over least at 1.62 V
+     - spread at the crossings
+   * - scheme b (MPS gated by ``r``)
+     - 17.3 % (ff, 125 C)
+     - 1.545
+     - 1.545
+     - 1.545
+     - 1.712
+   * - scheme d (sink at ``e``, MN10C)
+     - 0.12 %
+     - 1.382
+     - 1.281
+     - 1.382
+     - 1.670
+
+Because the reference current now falls with temperature at every supply, the quiescent current of scheme d is worst at ff, -40 C, 1.98 V. ``tests/test_scheme_d.py`` checks that Ib moves by 1 % or less from 1.62 V to 1.98 V at ss and ff, -40 C and 125 C.
+
+The sizing of scheme d takes its targets from a TOML file under ``designs/targets/`` (the load and core current that MP3 must source at 1.62 V and Vin = 1.5 V with a margin, the push conditions, the least ratio r, the push-loop gain a m, the least pole at ``w``, the push finger, the floor, the copy ratio, the number of iref bodies, the length of MNS, the units of CYO and CD, and the quiescent limit with the most rest ratio). The push finger is 1 um wide, below the band where the device tables scale, so the tool runs ngspice on the reference and on one drawn MP7 diode with an MP3 finger beside it at every push and quiescent condition. From those runs it takes the unit current and its spread, the copy ratio of the drawn MN6 (the narrow-width terms of the model move it, 0.122 for 1.8 um instead of 0.15), r at 0.12 V, the rest ratio at VDD - 1.1 V and the gm and cgg of MP7. Ib follows from the ceiling m Ib s r over the load and core at the weakest push condition, m is the largest count whose pole at ``w`` stays above the target at the nominal point, MN10 is Ib over the unit current rounded up, the fold is a over the copy ratio, and MN12 is a quarter of the MNB length. It prints the predicted quiescent current and the push margin, and fails when r falls under its least value at a push condition, when the rest ratio passes its most at a quiescent condition, or when the predicted current passes the limit. The prediction at tt, 27 C, 1.8 V agreed with the ``dc`` bench within 2.1 % for attempt d (4.878 uA against 4.778 uA on the schematic) and within 0.8 % for attempt f (4.647 uA against 4.611 uA on the R/C extraction); ``tests/test_scheme_d.py`` holds it within 10 %.
+
+.. list-table:: Targets and results of the three attempts
+   :header-rows: 1
+
+   * - attempt
+     - copy ratio, fold
+     - a m drawn (probed)
+     - CYO, CD (MiM units)
+     - MNS
+     - predicted quiescent current (worst)
+   * - d
+     - 0.05, 11
+     - 10.45 (8.08)
+     - 2, 5
+     - 0.5/16
+     - 5.35 uA
+   * - e
+     - 0.15, 4
+     - 11.4 (9.25)
+     - 4, 3
+     - 0.5/8
+     - 5.50 uA
+   * - f
+     - 0.15, 4
+     - 11.4 (9.25)
+     - 3, 3
+     - 0.5/8
+     - 5.50 uA
+
+Every attempt has m = 19, Ib = 0.900 uA (16 units), MN10C of two fingers and MN12 at 2/16. The ratio r of MP3 at 0.12 V came out 0.82 to 0.88 over the push conditions at about 0.9 uA per finger, so the targets hold it at 0.80 or more. The 0.86 of the review was measured at 0.6 uA per finger.
+
+.. list-table:: Attempt d on the schematic
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - conditions outside
+   * - quiescent_current
+     - at most 6 uA
+     - 5.24 uA
+     - ff, -40 C, 1.98 V
+     - 0 of 27
+   * - follower_error
+     - at most 40 mV
+     - 6.26 mV
+     - ff, 125 C, 1.62 V
+     - 0 of 27
+   * - input_current
+     - at most 100 pA
+     - 0.758 pA
+     - ff, 27 C, 1.8 V
+     - 0 of 9
+   * - psrr
+     - at least 30 dB
+     - 38.3 dB
+     - ss, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - load_regulation
+     - at most 15 mV
+     - 12.2 mV
+     - ss, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - bandwidth
+     - at least 1 MHz
+     - 1.55 MHz
+     - ss, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - stability
+     - at most 3 dB
+     - 0.987 dB
+     - ff, 125 C, 1.98 V, Vin 1.1 V, no load
+     - 0 of 162
+   * - startup
+     - at most 40 mV
+     - 6.26 mV
+     - ff, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 24
+   * - startup_bias
+     - 0.9 to 1.1
+     - 0.981 to 1.006
+     - ss, -40 C, 1.62 V, Vin 1.1 V
+     - 0 of 24
+
+Attempt d meets every row on the schematic. On its R/C extraction (``signoff run`` with its cells and layout, the push rows then at the bottom of the banks) the quiescent current held with 5.24 uA at worst, and so did the error (6.25 mV), the mismatch row (17.1 mV), PSRR (39.1 dB), load regulation (13.87 mV), bandwidth (1.27 MHz) and input current (0.12 pA). Two rows missed. The ``startup`` and ``startup_bias`` rows failed at 1.62 V at every corner (1357 mV and 0.018 at worst, 11 and 15 of 24 conditions outside), because the sink of about 6 nA charges CD through MPR2 and the extracted cell took longer than 200 us to start; it started within 1 ms. The ``stability`` row failed with 17.1 dB at ff, 125 C, 1.98 V, Vin = 1.1 V (57 of 162 outside). The wiring of the extracted block puts 55 fF on ``f`` and 62 fF on ``w``, where the copy of 0.05 carries only about 0.06 uA, and deleting the wiring capacitors of ``f`` alone from the extracted netlist brought the peaking to 4.4 dB, those of ``w`` alone to 6.6 dB.
+
+.. list-table:: Attempt e on the schematic
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - conditions outside
+   * - quiescent_current
+     - at most 6 uA
+     - 5.45 uA
+     - ff, -40 C, 1.98 V
+     - 0 of 27
+   * - follower_error
+     - at most 40 mV
+     - 6.15 mV
+     - ff, 125 C, 1.62 V
+     - 0 of 27
+   * - input_current
+     - at most 100 pA
+     - 0.757 pA
+     - ff, 27 C, 1.62 V
+     - 0 of 9
+   * - psrr
+     - at least 30 dB
+     - 36.9 dB
+     - ss, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - load_regulation
+     - at most 15 mV
+     - 13.6 mV
+     - ss, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - bandwidth
+     - at least 1 MHz
+     - 0.506 MHz
+     - ss, -40 C, 1.62 V, Vin 1.5 V
+     - 48 of 54
+   * - stability
+     - at most 3 dB
+     - 0.423 dB
+     - tt, 125 C, 1.62 V, Vin 1.5 V, IL -10 uA
+     - 0 of 162
+   * - startup
+     - at most 40 mV
+     - 6.24 mV
+     - ff, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 24
+   * - startup_bias
+     - 0.9 to 1.1
+     - 0.992 to 1.007
+     - tt, -40 C, 1.98 V, Vin 1.5 V
+     - 0 of 24
+
+Attempt e raises the copy to 0.15 with a fold of 4, so ``f`` carries about 0.2 uA, and damps the push loop with four CYO units. It starts within 200 us with MNS at 0.5/8 and CD at three units. On the schematic the bandwidth falls to 0.51 MHz at ss, -40 C (48 of 54 outside), and on its R/C extraction the ``ac`` runs showed 0.44 MHz at ss, -40 C, 1.62 V, Vin = 1.5 V with the peaking at 0.85 dB or less; that run was stopped after the ``ac`` bench.
+
+.. list-table:: Attempt f on the schematic
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - conditions outside
+   * - quiescent_current
+     - at most 6 uA
+     - 5.45 uA
+     - ff, -40 C, 1.98 V
+     - 0 of 27
+   * - follower_error
+     - at most 40 mV
+     - 6.15 mV
+     - ff, 125 C, 1.62 V
+     - 0 of 27
+   * - input_current
+     - at most 100 pA
+     - 0.757 pA
+     - ff, 27 C, 1.62 V
+     - 0 of 9
+   * - psrr
+     - at least 30 dB
+     - 37.3 dB
+     - ss, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - load_regulation
+     - at most 15 mV
+     - 13.2 mV
+     - ss, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 54
+   * - bandwidth
+     - at least 1 MHz
+     - 0.809 MHz
+     - ss, -40 C, 1.62 V, Vin 1.5 V
+     - 7 of 54
+   * - stability
+     - at most 3 dB
+     - 0.669 dB
+     - ss, 125 C, 1.62 V, Vin 1.5 V, IL -10 uA
+     - 0 of 162
+   * - startup
+     - at most 40 mV
+     - 6.24 mV
+     - ff, 125 C, 1.62 V, Vin 1.5 V
+     - 0 of 24
+   * - startup_bias
+     - 0.9 to 1.1
+     - 0.992 to 1.008
+     - ss, -40 C, 1.62 V, Vin 1.1 V
+     - 0 of 24
+
+Attempt f takes three CYO units, and the layout now stacks the push and copy rows at the top of each bank, next to the channel, which took the wiring at ``f`` from 55 fF to 41 fF. It misses the bandwidth on the schematic (0.81 MHz at ss, -40 C, 7 of 54), where the coupling of the drawn pair that CYO works against is absent. On its R/C extraction (``signoff run``) DRC, LVS and PEX are clean and every row holds but load regulation: the quiescent current is 5.44 uA at worst (ff, -40 C, 1.98 V), and load regulation is 15.58 mV at tt, -40 C, 1.62 V, Vin = 1.1 V (2 of 54 outside). The step to +10 uA kicks ``e`` through the wiring (9.5 fF from ``w`` to ``e``), and with CD at three units the reference rings for two periods of about 10 us, so the output is still 15 mV off 15 us after the edge. Edits of that extracted netlist, not kept in the project, show the conflict: five CD units settle the step within 5.2 mV but the cell then needs MNS at 0.5/6 or shorter to start within 200 us at ss, -40 C, 1.62 V, and the sink's supply ripple, which the reference loop cannot follow above a few kHz, takes PSRR at ss, 125 C, 1.98 V, Vin = 1.1 V from 30.8 dB to 27.5 dB. A run of the ``startup`` bench outside CI with a 1 ms ramp on the extracted attempt f is recorded under "Start-up with a slow ramp".
+
 Choice
 ~~~~~~
 
-Scheme b is chosen. It is the only attempt that holds the output under load, in the step, from the supply ramp and in every small-signal row at every corner, and its one miss is the quiescent current (9.49 uA against 6 uA). Attempt a misses five rows because the supply and the temperature set its current, and attempt c cannot hold the loop stable while it sources the load. The quiescent current of scheme b is tied to the push ceiling that load regulation needs, because the loop gain a m that keeps the peaking under 3 dB also fixes MP3's resting share of m Ib. A push whose ceiling grows with the load rather than with Ib, or a reference that tracks MP3's drive across the corners, is what the next attempt must find.
+Scheme b stays the block (``designs/bdfvf.toml``). It is the only attempt that holds every row but the quiescent current on its extraction, and its one miss is 9.48 uA against 6 uA. Attempts d and f meet the quiescent current on their extraction (5.24 uA and 5.44 uA), the extracted run of attempt e was stopped before its figures were written, and each attempt misses another row that the block meets, so none may replace it. Attempt a misses five rows because the supply and the temperature set its current, and attempt c cannot hold the loop stable while it sources the load.
+
+The study leaves the quiescent current out of reach with this reference and this push drive. The supply-independent Ib and the narrower push fingers took the predicted and extracted current under 5.5 uA, but three rows pull against each other through two small nodes. A start-up sink strong enough to start the cell within 200 us at 1.62 V carries supply ripple into ``e`` above the bandwidth of the reference loop, so PSRR falls under 30 dB. The CD that lets such a sink start the cell in time lets the reference ring after a load step that couples into ``e``, so load regulation passes 15 mV. The push loop at a m near 9 needs ``f`` and ``w`` faster than their 40 fF to 60 fF of wiring allow, and the CYO that damps it cuts the bandwidth at ss, -40 C. A next attempt would shield ``e`` from ``w`` and ``f`` in the channel, filter the sink at ``k`` and give ``f`` a lower impedance.
+
+Start-up with a slow ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``startup`` bench ramps VDD in 10 us. Once, outside CI, it ran with a 1 ms ramp and a reading 200 us after the ramp on the R/C extraction of attempt f, whose reference has the sink start-up, at its 24 conditions. The cell started at every one of them, with \|Vout - Vin\| of 6.24 mV at worst (ff, 125 C, 1.62 V, Vin = 1.5 V) and a supply current of 0.9993 to 1.0032 times the operating point, so the sink does not let the cell cycle after a slow ramp.
 
 Sizing of scheme b
 ~~~~~~~~~~~~~~~~~~
@@ -571,7 +851,7 @@ MP3 works with 0.12 V across it at VDD = 1.62 V and Vin = 1.5 V. The tool estima
 Mismatch of the block
 ~~~~~~~~~~~~~~~~~~~~~
 
-The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch samples at each corner, -40 C and 125 C, 1.62 V and 1.98 V, on the R/C extraction of the block (``signoff run signoff/bdfvf.toml``). Each sample gives the largest \|Vout - Vin\| over the input range, and the row holds at every condition, with 22.2 mV at worst against 40 mV. On the schematic of the first sizing (10 um pair fingers, no CYO) the same row gave 24.7 mV at worst.
+The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch samples at each corner, -40 C and 125 C, 1.62 V and 1.98 V, on the R/C extraction of the block (``signoff run signoff/bdfvf.toml``). Each sample gives the largest \|Vout - Vin\| over the input range, and the row holds at every condition, with 20.9 mV at worst against 40 mV. On the schematic of the first sizing (10 um pair fingers, no CYO) the same row gave 24.7 mV at worst.
 
 .. list-table:: Worst \|Vout - Vin\| over Vin of each sample, 30 fixed seeds per condition, extracted block
    :header-rows: 1
@@ -581,55 +861,55 @@ The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch sa
      - sigma (mV)
      - mean plus 3 sigma (mV)
    * - ss, -40 C, 1.62 V
-     - 7.44
-     - 4.17
-     - 19.9
+     - 7.14
+     - 3.64
+     - 18.0
    * - ss, -40 C, 1.98 V
-     - 7.20
-     - 3.95
-     - 19.0
+     - 6.76
+     - 3.57
+     - 17.5
    * - ss, 125 C, 1.62 V
-     - 9.77
-     - 3.67
-     - 20.8
+     - 9.11
+     - 3.11
+     - 18.4
    * - ss, 125 C, 1.98 V
-     - 9.61
-     - 3.74
-     - 20.8
+     - 8.99
+     - 3.14
+     - 18.4
    * - tt, -40 C, 1.62 V
-     - 7.85
-     - 4.30
-     - 20.8
+     - 7.44
+     - 3.67
+     - 18.5
    * - tt, -40 C, 1.98 V
-     - 7.59
-     - 4.12
-     - 19.9
+     - 7.26
+     - 3.59
+     - 18.0
    * - tt, 125 C, 1.62 V
-     - 10.52
-     - 3.65
-     - 21.5
+     - 9.83
+     - 3.16
+     - 19.3
    * - tt, 125 C, 1.98 V
-     - 10.38
-     - 3.65
-     - 21.3
+     - 9.70
+     - 3.16
+     - 19.2
    * - ff, -40 C, 1.62 V
-     - 8.28
-     - 4.19
-     - 20.8
+     - 8.10
+     - 3.61
+     - 18.9
    * - ff, -40 C, 1.98 V
-     - 8.00
-     - 4.04
-     - 20.1
+     - 7.83
+     - 3.58
+     - 18.6
    * - ff, 125 C, 1.62 V
-     - 11.64
-     - 3.42
-     - 21.9
+     - 10.95
+     - 3.31
+     - 20.9
    * - ff, 125 C, 1.98 V
-     - 11.74
-     - 3.49
-     - 22.2
+     - 10.99
+     - 3.17
+     - 20.5
 
-The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 3.4 mV to 4.3 mV here. The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so the two figures are close but need not agree.
+The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 3.1 mV to 3.7 mV here. The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so the two figures are close but need not agree.
 
 Layout of the block
 -------------------
@@ -637,7 +917,7 @@ Layout of the block
 ``python -m blubuffersizer layout`` draws the top cell ``bdfvf`` (``blubuffersizer/layout/block.py``) from ``designs/bdfvf.toml`` beside the central cells, which it places as they are signed off on their own. The floorplan is a row of modules at the bottom, a channel of met4 tracks above it and a row of MiM capacitors at the top, all inside one p-tap ring on ``vss``.
 
 - ``bdfvf_pair`` sits at the left with ``bdfvf_mirror`` under it. The mirror is shifted so that its gate spine (``y``) lies on the line of the pair's ``y`` spine, and both ``y`` and ``g`` run straight up on met3 from the mirror into the pair. The ``y`` wire leaves the gate spine of the mirror, on the gate-line side of the strap from MN4C's drain, so cutting that strap isolates only the MN4C drains (``test_y_leaves_the_mirror_on_the_gate_line_side``).
-- The NMOS bias bank (MN6, MN6C, MN10, MN12, MNB, MNR5, MNR1) and the PMOS bias bank (MP3, MP7, MP8, MP9, MPR1 to MPR4, MPS) sit to the right. Each bank stacks one row per gate net and finger width, folds a row longer than 50 um, puts a dummy at both ends of every row and has its own tap ring. The PMOS bank is one n-well on ``vdd``, so the block has three n-wells (``in``, ``out`` and ``vdd``).
+- The NMOS bias bank (MN6, MN6C, MN10, MN12, MNB, MNR5, MNR1) and the PMOS bias bank (MP3, MP7, MP8, MP9, MPR1 to MPR4, MPS) sit to the right. Each bank stacks one row per gate net and finger width with the push and copy rows at the top, next to the channel, folds a row whose gates add up to more than 16 um (a series chain may break between rows), puts a dummy of at most 2 um at both ends of every row and has its own tap ring. Rows that short keep every diffusion within the 15 um of LU.2 from the bank's tap ring wherever the row sits in the stack; the longer rows of attempt d broke that rule in the middle of a tall bank. The PMOS bank is one n-well on ``vdd``, so the block has three n-wells (``in``, ``out`` and ``vdd``). A bank's bulk net leaves it on a spine only where a gate of the other bank needs it (the gate of MPK on ``vss`` in scheme d).
 - The four iref bodies sit at the right, every second one flipped so that each join between them is a short met2 jumper at one end. The last body ends on its own ring.
 - Every net that joins two modules leaves its module on a met3 stub and runs on one met4 track of the channel. The capacitors come down to the channel the same way from their top plates (met4 to a met3 pad, via3 at both ends). Bottom plates on ``vss`` are strapped up to the guard ring, those of CGI and CYI are joined into one plate on ``in``, and that of CYO drops to the ``out`` track.
 - ``in`` runs on met3 along the far left, from the n-tap ring of MP1's well to the bottom plate of CGI, outside the channel, so it runs over no track of ``g``, ``y`` or the bias.
@@ -665,7 +945,7 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``quiescent_current``
      - at most 6 uA
      - 9.487 uA (ff, 125 C, 1.98 V)
-     - 9.481 uA (ff, 125 C, 1.98 V)
+     - 9.483 uA (ff, 125 C, 1.98 V)
      - missed on both
    * - ``follower_error``
      - at most 40 mV
@@ -675,27 +955,27 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``follower_error_mc``
      - at most 40 mV
      - 20.31 mV (ff, 125 C, 1.62 V)
-     - 22.21 mV (ff, 125 C, 1.98 V)
+     - 20.87 mV (ff, 125 C, 1.62 V)
      - 
    * - ``startup``
      - at most 40 mV
      - 12.10 mV (ff, 125 C, 1.62 V, 1.5 V)
-     - 12.10 mV (ff, 125 C, 1.62 V, 1.5 V)
+     - 12.09 mV (ff, 125 C, 1.62 V, 1.5 V)
      - 
    * - ``startup_bias``
      - 0.9 to 1.1
      - 0.981 to 1.019 (least at tt, -40 C, 1.62 V, 1.1 V)
-     - 0.985 to 1.034 (greatest at ff, -40 C, 1.98 V, 1.1 V)
+     - 0.975 to 1.017 (least at tt, -40 C, 1.98 V, 1.1 V)
      - 
    * - ``psrr``
      - at least 30 dB
      - 39.04 dB (tt, 125 C, 1.62 V, 1.5 V)
-     - 40.51 dB (ff, 125 C, 1.62 V, 1.5 V)
+     - 40.00 dB (ff, 125 C, 1.62 V, 1.5 V)
      - 
    * - ``load_regulation``
      - at most 15 mV
      - 13.80 mV (ss, -40 C, 1.62 V, 1.5 V)
-     - 13.86 mV (ss, -40 C, 1.62 V, 1.5 V)
+     - 13.83 mV (ss, -40 C, 1.62 V, 1.5 V)
      - 
    * - ``bandwidth``
      - at least 1 MHz
@@ -705,8 +985,8 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``stability``
      - at most 3 dB
      - 1.26 dB (ss, 125 C, 1.62 V, 1.5 V, il -10 uA)
-     - 2.15 dB (ff, 125 C, 1.98 V, 1.1 V, il 0)
-     - moves 30% of its limit
+     - 1.30 dB (ff, 125 C, 1.98 V, 1.1 V, il 0)
+     - 
    * - ``input_current``
      - at most 100 pA
      - 0.76 pA (ff, 27 C, 1.62 V)
@@ -718,7 +998,7 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
      - 39861 um2
      - missed
 
-Two rows move by more than 10% of their limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. The peaking rises by 0.9 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 309 mV against 182 mV on the schematic, and it rings for three periods of about 3.5 us before it settles, while the schematic settles in 3 us (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
+One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. The peaking rises by 0.04 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). With the bias rows stacked as the first layout had them, the push rows at the bottom of the banks, it peaked 2.15 dB there. The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 309 mV against 182 mV on the schematic, and it rings for three periods of about 3.5 us before it settles, while the schematic settles in 3 us (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
 
 .. figure:: bdfvf_transfer.png
 
@@ -759,7 +1039,7 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
    * - ``startup_removed``
      - MPS left out of the reference in ``blubuffersizer/netlist.py``, which the netlist writer and the layout both read
      - ``spec:startup_bias``
-     - 1.6e-5 to 3.9e-3 over the 24 conditions (at least 0.9); the reference stays dead after the ramp
+     - 1.5e-5 to 2.9e-3 over the 24 conditions (at least 0.9); the reference stays dead after the ramp
    * - ``guard_ring_deleted``
      - the guard ring left out of ``blubuffersizer/layout/block.py``
      - ``python -m blubuffersizer ringcheck``

@@ -126,3 +126,23 @@ Review of steps 3 and 4
      - The run prices come from small schematics, and the extracted block with its faults may not fit 60 minutes on 2 cores.
      - Runs on the extracted block were timed on 2 cores and the budget rebuilt from them (design document, "Budget"). The pair was refolded into 40 um fingers, tap rings carry a quarter of their cuts, and every bench starts from temperature-aware nodesets, which took the extracted runs from minutes to seconds.
      - budget table in the design document; ``.ci/run`` step times on 8 and 2 cores
+
+Review of attempt d
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - failing case
+     - outcome
+     - covered by
+   * - R2
+     - Shorter MP3 and MP7 fingers lose r at 0.12 V and carry more than their share at rest with 0.8 V across them, so Ib and the resting current rise.
+     - Scheme d draws MP3 and MP7 at 1/0.6. The sizing probes the drawn finger at every push condition and holds r at 0.80 or more (0.82 to 0.88 at about 0.9 uA per finger, notes ``push_*`` in ``designs/attempts/*.toml``), and checks the rest ratio at every quiescent condition against 1.3 (0.99 at worst, note ``rest_ratio_worst``).
+     - ``test_a_bound_just_past_the_probes`` in ``tests/test_scheme_d.py``; attempts table of the bias study in the design document
+   * - R3
+     - k at fixed supply is 1.32, an Ib that moves 5 % with the supply gives 1.38, and a start-up that switches off made the cell cycle after a supply ramp.
+     - Scheme d starts the reference with a sink at ``e`` fed by a leak that never switches off, and cascodes MN10. Ib moves 0.12 % at most from 1.62 V to 1.98 V over the grid, and k fell from 1.545 to 1.281 at ff, 125 C (1.382 for the greatest Ib at 1.98 V over the least at 1.62 V). Attempts d and f met the quiescent current on their extraction (5.24 uA and 5.44 uA), and d, e and f each missed another row, so the block stays scheme b with ``bdfvf:spec:quiescent_current`` open. With a 1 ms ramp the extracted attempt f started at all 24 conditions.
+     - ``test_reference_moves_little_with_the_supply``, ``test_predicted_quiescent_current_against_the_dc_bench``; bias study and "Start-up with a slow ramp" in the design document; ``bdfvf:spec:quiescent_current``

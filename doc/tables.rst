@@ -27,7 +27,7 @@ Each table holds one device type at one corner (tt, ss, ff from the kit's ``.lib
      - -0.3 V to +0.9 V
      - 50 mV
    * - L
-     - 0.15, 0.2, 0.25, 0.3, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6 and 8 um
+     - 0.15, 0.2, 0.25, 0.3, 0.35, 0.5, 0.6, 0.75, 1, 1.5, 2, 3, 4, 6 and 8 um
      -
 
 Every point stores ID, gm, gmb, gds, cgg, cbb and the bulk terminal current of one 10 um finger. ID and the bulk current are read from 0 V sources in series with the drain and the bulk, and the rest are the model's operating-point values. The source and drain junctions are 0.29 um long, as the kit's xschem symbols size them, so the bulk current includes a forward-biased source junction. The pfet table reaches 0.9 V of forward bias for the DTMOS neighbour.
@@ -94,7 +94,7 @@ Bulk transconductance fit
 
 Eq. 1 of "Bulk-Driven Flipped Voltage Follower" (section II.B) gives gmbs from gamma, beta, ID and the surface potential 2 phi_F. With beta taken as gm^2 / (2 ID) from the table, it becomes gmb/gm = gamma / (2 sqrt(2 phi_F - VBS)), which is fitted by least squares over VBS from -0.3 V to +0.3 V at every corner, temperature and L. The bias is VDS = 0.9 V and the gate voltage at which gm/ID falls to 10 /V at VBS = 0, so every fit sits in moderate inversion. The fit error is the largest relative miss of gmb over that range. The parameters are those of the fit and not the process's own gamma and phi_F, which is why 2 phi_F rises with temperature.
 
-The table lists the lengths of MP1 and MN4. Every figure comes from ``python -m blubuffersizer fit``, which writes all 252 fits to ``build/fit/level1.csv``.
+The table lists the lengths of MP1 and MN4. Every figure comes from ``python -m blubuffersizer fit``, which writes all 270 fits to ``build/fit/level1.csv``.
 
 .. list-table::
    :header-rows: 1

@@ -160,7 +160,7 @@ def test_level_shift_without_room_fails(monkeypatch):
 
 def test_unknown_scheme_is_refused():
     with pytest.raises(bdfvf.SizingError, match="unknown bias scheme"):
-        bdfvf.size("d")
+        bdfvf.size("nosuchscheme")
 
 
 def test_gate_voltage_meets_its_current(tt_tables):

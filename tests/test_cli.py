@@ -68,21 +68,21 @@ def test_each_scheme_writes_its_own_default(monkeypatch, outputs, scheme):
     assert design.load(outputs[scheme])["scheme"] == scheme
 
 
-def test_default_outputs_of_the_schemes():
-    assert bdfvf.OUTPUTS["b"] == design.DEFAULT
+def test_no_scheme_writes_the_block_unless_asked():
+    assert design.DEFAULT not in bdfvf.OUTPUTS.values()
     assert len(set(bdfvf.OUTPUTS.values())) == len(bdfvf.SIZERS)
 
 
 def test_size_honours_the_design(monkeypatch, outputs, tmp_path):
     seen = []
     monkeypatch.setattr(bdfvf, "size", lambda name, core, **options: seen.append(core) or stub_sizing(name))
-    assert cli.main(["--design", str(tmp_path / "core.toml"), "size"]) == 0
-    assert cli.main(["size"]) == 0
+    assert cli.main(["--design", str(tmp_path / "core.toml"), "size", "--scheme", "b"]) == 0
+    assert cli.main(["size", "--scheme", "b"]) == 0
     assert seen == [tmp_path / "core.toml", design.CORE]
 
 
 def test_size_from_a_missing_design_fails(outputs, tmp_path, capsys):
-    assert cli.main(["--design", str(tmp_path / "nosuch.toml"), "size"]) == 2
+    assert cli.main(["--design", str(tmp_path / "nosuch.toml"), "size", "--scheme", "b"]) == 2
     assert "nosuch.toml" in capsys.readouterr().err
     assert not outputs["b"].parent.exists()
 
@@ -96,7 +96,7 @@ def test_size_from_a_core_without_mn5_fails(tmp_path):
 
 @pytest.mark.parametrize("value", ["0", "-1", "inf", "nan", "0.001", "100"])
 def test_size_refuses_an_ib_out_of_range(outputs, capsys, value):
-    assert cli.main(["size", "--ib", value]) == 2
+    assert cli.main(["size", "--scheme", "b", "--ib", value]) == 2
     error = capsys.readouterr().err.strip()
     assert len(error.splitlines()) == 1
     assert error.startswith("blubuffersizer: Ib of ")

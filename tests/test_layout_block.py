@@ -115,3 +115,25 @@ def test_y_leaves_the_mirror_on_the_gate_line_side(sizing, monkeypatch):
     px, py = pair_reference.origin
     y = pair_boxes["y"]
     assert gate_side[0].contain((y[0] + px + 0.1, y[3] + py - 0.1))
+
+
+@pytest.mark.parametrize("attempt", ["d", "f"])
+def test_attempts_of_scheme_d_draw_with_a_closed_ring(tmp_path, attempt):
+    from blubuffersizer import netlist, ringcheck
+    from blubuffersizer.layout import cells
+
+    path = ROOT / "designs" / "attempts" / f"{attempt}.toml"
+    netlist.write_all(path, tmp_path)
+    cells.write_all(path, tmp_path, names=["bdfvf"])
+    text, verdict = ringcheck.report(ringcheck.run(tmp_path / "bdfvf.gds", tmp_path / "bdfvf.spice"))
+    assert verdict, text
+
+
+@pytest.mark.parametrize("sizing", ["bdfvf.toml", "attempts/d.toml", "attempts/f.toml"])
+def test_bias_rows_keep_the_centre_within_the_latch_up_distance(sizing):
+    # LU.2: diffusion within 15 um of the bank's tap ring, measured from the
+    # middle of the widest row
+    loaded = design.load(ROOT / "designs" / sizing)
+    for kind, bulk in (("n", "vss"), ("p", "vdd")):
+        for row in block.bank_rows(loaded, kind, bulk):
+            assert row.width / 2 + block.CLEAR < 15.0

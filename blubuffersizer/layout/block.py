@@ -11,9 +11,11 @@ CELL = "bdfvf"
 KINDS = {"p": "pfet_01v8", "n": "nfet_01v8"}
 BANKS = {"p": "bdfvf_bias_p", "n": "bdfvf_bias_n"}
 
-# bias rows fold beyond this length; dummies are no longer than this
-ROW_LENGTH = 50.0
-DUMMY_LENGTH = 4.0
+# bias rows fold beyond this length, which keeps every diffusion of a row
+# within the latch-up distance of the bank's tap ring (LU.2, 15 um) whatever
+# its place in the stack; dummies are no longer than DUMMY_LENGTH
+ROW_LENGTH = 16.0
+DUMMY_LENGTH = 2.0
 ROW_GAP = 0.3
 CLEAR = 0.7
 TOP_CLEAR = 0.5
@@ -99,11 +101,15 @@ def groups(sizing, kind):
 
 
 def fold(members):
-    """Units of one row group, split into rows of about equal length."""
+    """Units of one row group, split into rows of about equal length.
+
+    A series chain may break between two rows; its node there leaves both
+    rows on a spine like any other net of the bank.
+    """
     units = []
     for name, device, nodes, kind in members:
         if kind.endswith("-series"):
-            units.append((segments_of(name, device, nodes, kind), device.fingers * (device.l + mos.STRIP)))
+            units += [([segment], device.l + mos.STRIP) for segment in segments_of(name, device, nodes, kind)]
         else:
             units += [((name, device, nodes), device.l + mos.STRIP)] * device.fingers
     total = sum(length for _, length in units)
@@ -136,12 +142,18 @@ def merge(units):
 
 
 def bank_rows(sizing, kind, bulk):
+    """Rows of one bank from the bottom up.
+
+    The push and copy devices come first in the scheme, and their rows are
+    stacked at the top, next to the channel: the spines of w and f then stay
+    short, because the capacitance of a spine over the whole bank at those
+    low-current nodes made the extracted push loop peak."""
     rows = []
     for (_, w), members in groups(sizing, kind).items():
         for segments in fold(members):
             length = min(min(segment.l for segment in segments), DUMMY_LENGTH)
             rows.append(mos.Row(KINDS[kind], w, length, mos.chain(segments), bulk=bulk, bulk_vias=True))
-    return rows
+    return rows[::-1]
 
 
 def row_nets(row):
@@ -198,7 +210,8 @@ def draw_bank(library, kind, rows, outside, bulk):
     for row in rows:
         for net in row_nets(row):
             count[net] = count.get(net, 0) + 1
-    nets = sorted(net for net in count if net != bulk and (count[net] > 1 or net in outside))
+    # the bulk net leaves the bank only for a gate of the other bank (the leak of MPK)
+    nets = sorted(net for net in count if (net != bulk or net in outside) and (count[net] > 1 or net in outside))
     places = spine_places(rows, nets)
 
     cell = library.new_cell(BANKS[kind])
@@ -256,7 +269,7 @@ def place(top, cell, dx, dy):
 
 
 def draw(sizing):
-    if sizing.get("scheme") != "b":
+    if sizing.get("scheme") not in ("b", "d"):
         raise BlockError(f"the block is drawn for scheme b, not {sizing.get('scheme')}")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(CELL)

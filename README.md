@@ -8,7 +8,7 @@ On a fresh machine, from a clone of this repository:
 
 | command | what it does |
 |---|---|
-| `make` | builds the virtual environment and the device and junction tables, sizes the whole block into `designs/bdfvf.toml` (and the attempts of the bias study into `designs/attempts/`), writes `cells/*.spice` and `build/gds/*.gds` from that sizing, checks the guard ring of the block, and runs the core sizing gate and the agreement check on `designs/core.toml` |
+| `make` | builds the virtual environment and the device and junction tables, sizes the whole block into `designs/bdfvf.toml` (and the other attempts of the bias study into `designs/attempts/`), writes `cells/*.spice` and `build/gds/*.gds` from that sizing, checks the guard ring of the block, and runs the core sizing gate and the agreement check on `designs/core.toml` |
 | `make test` | runs the tests of the project's own code |
 
 `make signoff` builds everything and runs `signoff run signoff/bdfvf.toml`. `bash .ci/run` does what CI does.
@@ -17,7 +17,7 @@ The tool itself is `python -m blubuffersizer COMMAND` with these commands:
 
 | command | job |
 |---|---|
-| `size [--scheme a\|b\|c] [--ib UA] [--out FILE]` | sizes the whole block for one bias scheme of the study from the tables, around the core of the sizing given by `--design` (default `designs/core.toml`); scheme b is written to `designs/bdfvf.toml` and schemes a and c to `designs/attempts/a.toml` and `c.toml` unless `--out` names a file |
+| `size [--scheme a\|b\|c\|d] [--ib UA] [--targets FILE] [--out FILE]` | sizes the whole block for one bias scheme of the study (default b, the block), around the core of the sizing given by `--design` (default `designs/core.toml`), and writes it to `designs/attempts/SCHEME.toml` unless `--out` names a file; scheme d reads its named targets from `--targets` (default `designs/targets/d.toml`), runs ngspice on its reference and push finger, and prints the predicted quiescent current and push margin |
 | `netlist [--folder DIR]` | writes the schematic of every cell to `cells/`, the top cell `bdfvf` included when the sizing names a bias scheme |
 | `layout [CELL ...] [--folder DIR]` | draws the cells into `build/gds/`, the top cell `bdfvf` among them (`layout --help` lists the cells) |
 | `ringcheck GDS NETLIST` | checks that one closed p-tap ring on `vss` holds every NMOS device and n-well of the top cell, with the netlist's counts; ends in `RING PASS` or `RING FAIL: reason` |
@@ -39,8 +39,8 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 
 | path | contents |
 |---|---|
-| `blubuffersizer/` | the tool: `spice` (ngspice runs), `tables`, `wells` and `level1` (device and junction tables, eq. 1 fit), `agreement`, `gate` (core sizing gate), `bdfvf` (sizing of the whole block), `netlist`, `design`, `layout/` (gdstk primitives, cells and the block), `ringcheck` (guard ring of the block), `plots` |
-| `designs/` | sizings, one TOML file each: `core.toml` (the core, input of the sizing), `bdfvf.toml` (the block, written by `size`), `attempts/` (the other schemes of the bias study) |
+| `blubuffersizer/` | the tool: `spice` (ngspice runs), `archive` (table runs and archives), `tables`, `wells` and `level1` (device and junction tables, eq. 1 fit), `agreement`, `gate` (core sizing gate), `bdfvf` and `scheme_d` (sizing of the whole block), `netlist`, `design`, `layout/` (gdstk primitives, cells and the block), `ringcheck` (guard ring of the block), `plots` |
+| `designs/` | sizings, one TOML file each: `core.toml` (the core, input of the sizing), `bdfvf.toml` (the block, written by `size`), `attempts/` (the other attempts of the bias study), `targets/` (the named targets of the attempts of scheme d) |
 | `benches/` | ngspice testbenches of the specification rows (`dc`, `psrr`, `load`, `ac`, `startup`) |
 | `cells/` | schematics written by `netlist` from `designs/bdfvf.toml` |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
