@@ -165,7 +165,7 @@ def reference_devices():
 
 
 def unit_current(folder=None, kit=None):
-    """Current of one MNB-sized sink under the reference at the nominal point, A."""
+    """Current of one MNB-sized sink under the reference of schemes b and c at the nominal point, A."""
     from . import netlist
 
     folder = Path(folder or ROOT / "build" / "sizing" / "reference")
@@ -178,7 +178,7 @@ def unit_current(folder=None, kit=None):
         *netlist.resistor_chain("r", "vss", IREF_SEGMENTS, f"{netlist.XHIGH}_0p35", f" l={IREF_LENGTH:g}"),
         ".nodeset v(r)=0.6",
     ]
-    for name, (*nodes, kind) in netlist.REFERENCE.items():
+    for name, (*nodes, kind) in {**netlist.REFERENCE, **netlist.GATED_STARTUP}.items():
         lines += netlist.device_lines(design.Device(name, *REFERENCE[name]), nodes, kind)
     w, l, _ = REFERENCE["mnb"]
     lines += [
