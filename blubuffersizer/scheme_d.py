@@ -96,7 +96,7 @@ def load_targets(path=TARGETS):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SizingError(f"{where} = {value!r} is not a number")
         bounds = {
-            "volt": (0.0, 5.0),
+            "volt": (0.0, 1.98),
             "positive": (0.0, math.inf),
             "fraction": (0.0, 1.0),
             "ratio": (1.0, math.inf),

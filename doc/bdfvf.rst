@@ -1052,7 +1052,7 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
 Budget
 ------
 
-Every binding row runs on the R/C extraction of the block, which holds 151 MOS fingers, 26 dummies, 38 MiM units, 4 resistor bodies and 8,925 wiring resistors (``signoff extract signoff/bdfvf.toml bdfvf``). In study runs that are not kept in the project, the first placement of the block, with the pair in 10 um fingers (304 fingers, 14,600 wiring resistors), took more than 5 minutes for one ``load`` run, because every point of its DC sweeps needed dynamic gmin stepping, and with only the central cells extracted a ``load`` run took 164 s to 258 s and a ``startup`` run 46 s to 55 s. The 40 um pair fingers, the sparser ring cuts, the temperature-aware nodesets and the ramp in place of the DC sweep of the ``load`` bench brought one run to the times below. Each is one ngspice run of the deck that signoff wrote for the extracted block, under ``taskset -c 0,1`` with nothing else on those cores.
+Every binding row runs on the R/C extraction of the block, which holds 151 MOS fingers, 42 dummies, 38 MiM units, 4 resistor bodies and 9,868 wiring resistors (``signoff extract signoff/bdfvf.toml bdfvf``). In study runs that are not kept in the project, the first placement of the block, with the pair in 10 um fingers (304 fingers, 14,600 wiring resistors), took more than 5 minutes for one ``load`` run, because every point of its DC sweeps needed dynamic gmin stepping, and with only the central cells extracted a ``load`` run took 164 s to 258 s and a ``startup`` run 46 s to 55 s. The 40 um pair fingers, the sparser ring cuts, the temperature-aware nodesets and the ramp in place of the DC sweep of the ``load`` bench brought one run to the times below. Each is one ngspice run of the deck that signoff wrote for the extracted block, alone on one core (``taskset -c 0``), on the layout with the push rows at the top of the banks.
 
 .. list-table:: One run on the extracted block (s)
    :header-rows: 1
@@ -1063,56 +1063,62 @@ Every binding row runs on the R/C extraction of the block, which holds 151 MOS f
      - ff, 125 C, 1.98 V
      - runs in ``signoff run``
    * - ``dc``
-     - 4.19
-     - 3.92
-     - 3.99
+     - 4.61
+     - 4.46
+     - 4.57
      - 27, 360 mismatch samples and 27 under ``mp2_half_width``
    * - ``load``
-     - 6.75
-     - 6.67
-     - 6.58
+     - 9.25
+     - 9.47
+     - 9.80
      - 54 and 54 under ``mn4_diode_open_load``
    * - ``startup``
-     - 6.39
+     - 6.04
      - (not a condition of the row)
-     - 4.12
+     - 6.66
      - 24 and 24 under ``startup_removed``
    * - ``ac``
-     - 2.41
-     - 2.66
-     - 2.31
+     - 3.02
+     - 3.08
+     - 2.93
      - 216 (``bandwidth`` at no load, ``stability`` at three loads)
    * - ``psrr``
-     - 1.70
-     - 1.65
-     - 1.71
+     - 2.16
+     - 2.13
+     - 2.13
      - 54
 
-On the extracted block the rows and faults take about 3,300 core-seconds of ngspice (414 ``dc`` runs at 4.1 s, 108 ``load`` runs at 6.7 s, 48 ``startup`` runs at 5.3 s, 216 ``ac`` runs at 2.5 s and 54 ``psrr`` runs at 1.7 s), and signoff's own start-up, the extraction and the rebuilds of the faults come on top. A ``load`` run under ``mn4_diode_open_load`` is slower than a clean one (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V).
+On the extracted block the rows and faults take about 3,900 core-seconds of ngspice (414 ``dc`` runs at 4.5 s, 108 ``load`` runs at 9.5 s, 48 ``startup`` runs at 6.4 s, 216 ``ac`` runs at 3.0 s and 54 ``psrr`` runs at 2.1 s), and signoff's own start-up, the extraction and the rebuilds of the faults come on top. A ``load`` run under ``mn4_diode_open_load`` is slower than a clean one (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V).
 
 .. list-table:: Step times of ``bash .ci/run`` on a clean clone with an empty HOME (s)
    :header-rows: 1
 
    * - step
-     - 8 cores
-     - 2 cores (``taskset -c 0,1``)
+     - 8 cores, this layout
+     - 8 cores, first layout
+     - 2 cores (``taskset -c 0,1``), first layout
    * - install
+     - 24
      - 22
      - 21
    * - build (tables, sizings, netlists, GDS, ring check)
+     - 82
      - 63
      - 160
    * - tests
+     - 246
      - 189
      - 188
    * - ``signoff run signoff/bdfvf.toml``
+     - 1081
      - 716
      - 1700
    * - total
+     - 1433
      - 990
      - 2069
 
-The 8-core column comes from the run of commit 5154054 and the 2-core column from that of 2edc386, which differs from it in the datasheet and a helper of the block drawing. The ``spec`` check took 322 s on 8 cores and 1276 s on 2, and the ``faults`` check 393 s and 423 s, so the time of the faults is set by work that runs one step after another rather than by the cores. Both runs ended in ``SIGNOFF OPEN`` with every fault caught, the 2-core run in 34.5 minutes. The retention bench is not built yet, so its 6 minutes on 8 cores and 12 minutes on 2 cores in the plan stand unmeasured.
+The first column comes from the run of commit 741e971 (bias rows stacked with the push rows at the top, 15 table lengths, the attempts of scheme d sized in the build), with the ``spec`` check at 458 s and the ``faults`` check at 623 s, and it ended in ``SIGNOFF OPEN`` with every fault caught. The other two columns come from the runs of commits 5154054 and 2edc386 on the first layout, where the ``spec`` check took 322 s on 8 cores and 1276 s on 2, and the ``faults`` check 393 s and 423 s, so the time of the faults is set by work that runs one step after another rather than by the cores. The retention bench is not built yet, so its 6 minutes on 8 cores and 12 minutes on 2 cores in the plan stand unmeasured.
 
 Benches
 -------

@@ -220,3 +220,13 @@ def test_synthetic_caps_follow_the_targets(monkeypatch, tmp_path):
     path = targets(tmp_path, {r"^cyo_units = .*$": "cyo_units = 7", r"^cd_units = .*$": "cd_units = 1"})
     caps = scheme_d.size_d(targets=path)["caps"]
     assert caps["cyo"]["units"] == 7 and caps["cd"]["units"] == 1
+
+
+@pytest.mark.parametrize("value, fails", [(1.98, False), (1.99, True)])
+def test_supply_just_past_the_specified_range(tmp_path, value, fails):
+    path = targets(tmp_path, {r"^vdd = 1\.98$": f"vdd = {value}"})
+    if fails:
+        with pytest.raises(bdfvf.SizingError, match=r"quiescent\.vdd = 1.99 is outside"):
+            scheme_d.load_targets(path)
+    else:
+        assert scheme_d.load_targets(path)[("quiescent", "vdd")] == value
