@@ -137,3 +137,8 @@ def test_bias_rows_keep_the_centre_within_the_latch_up_distance(sizing):
     for kind, bulk in (("n", "vss"), ("p", "vdd")):
         for row in block.bank_rows(loaded, kind, bulk):
             assert row.width / 2 + block.CLEAR < 15.0
+
+
+def test_a_scheme_without_a_drawing_is_refused():
+    with pytest.raises(block.BlockError, match="drawn for schemes b and d, not a"):
+        block.draw(design.load(ROOT / "designs" / "attempts" / "a.toml"))

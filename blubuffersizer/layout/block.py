@@ -270,7 +270,7 @@ def place(top, cell, dx, dy):
 
 def draw(sizing):
     if sizing.get("scheme") not in ("b", "d"):
-        raise BlockError(f"the block is drawn for scheme b, not {sizing.get('scheme')}")
+        raise BlockError(f"the block is drawn for schemes b and d, not {sizing.get('scheme')}")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(CELL)
 
