@@ -164,6 +164,17 @@ def reference_devices():
     return {name: mos(*size) for name, size in REFERENCE.items()}
 
 
+def reference_lines(bodies, startup, sizes=None):
+    """The reference cell with its iref bodies and a start-up, one instance per finger."""
+    from . import netlist
+
+    sizes = {**REFERENCE, **(sizes or {})}
+    lines = netlist.resistor_chain("r", "vss", bodies, f"{netlist.XHIGH}_0p35", f" l={IREF_LENGTH:g}")
+    for name, (*nodes, kind) in {**netlist.REFERENCE, **startup}.items():
+        lines += netlist.device_lines(design.Device(name, *sizes[name]), nodes, kind)
+    return lines
+
+
 def unit_current(folder=None, kit=None):
     """Current of one MNB-sized sink under the reference of schemes b and c at the nominal point, A."""
     from . import netlist
@@ -175,11 +186,9 @@ def unit_current(folder=None, kit=None):
         f".temp {TEMP}",
         f"vdd vdd 0 {VDD}",
         "vss vss 0 0",
-        *netlist.resistor_chain("r", "vss", IREF_SEGMENTS, f"{netlist.XHIGH}_0p35", f" l={IREF_LENGTH:g}"),
+        *reference_lines(IREF_SEGMENTS, netlist.GATED_STARTUP),
         ".nodeset v(r)=0.6",
     ]
-    for name, (*nodes, kind) in {**netlist.REFERENCE, **netlist.GATED_STARTUP}.items():
-        lines += netlist.device_lines(design.Device(name, *REFERENCE[name]), nodes, kind)
     w, l, _ = REFERENCE["mnb"]
     lines += [
         "vsink sink 0 0.5",

@@ -5,7 +5,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import ROOT, archive, design, netlist, spice, tables
+from . import bdfvf
 from .bdfvf import CORE, DAMPING, REFERENCE, SizingError, core_devices, mos
 
 TARGETS = ROOT / "designs" / "targets" / "d.toml"
@@ -133,12 +136,9 @@ def reference_deck(condition, bodies, copy, kit=None, rest_ua=1.6, sink_l=8.0):
         f".temp {condition.temp:g}",
         f"vdd vdd 0 {condition.vdd:g}",
         "vss vss 0 0",
-        *netlist.resistor_chain("r", "vss", bodies, f"{netlist.XHIGH}_0p35", " l=65"),
+        *bdfvf.reference_lines(bodies, netlist.SINK_STARTUP, startup_devices(sink_l)),
         ".nodeset v(r)=0.7 v(d)=0.9 v(e)={}".format(round(condition.vdd - 1.1, 3)),
     ]
-    devices = {**{name: REFERENCE[name] for name in netlist.REFERENCE}, **startup_devices(sink_l)}
-    for name, (*nodes, kind) in {**netlist.REFERENCE, **netlist.SINK_STARTUP}.items():
-        lines += netlist.device_lines(design.Device(name, *devices[name]), nodes, kind)
     w, l, _ = REFERENCE["mnb"]
     cascode = CASCODE_FINGER[1]
     lines += [
@@ -256,16 +256,10 @@ class Finger:
     cgg: tuple
 
     def at(self, name, current):
-        values = getattr(self, name)
         low, high = self.current[0], self.current[-1]
         if not low <= current <= high:
             raise SizingError(f"{current * 1e6:.3g} uA per push finger lies outside the probe's {low * 1e6:g} uA to {high * 1e6:g} uA")
-        for index in range(1, len(self.current)):
-            if current <= self.current[index]:
-                x0, x1 = self.current[index - 1], self.current[index]
-                y0, y1 = values[index - 1], values[index]
-                return y0 + (current - x0) / (x1 - x0) * (y1 - y0)
-        return values[-1]
+        return float(np.interp(current, self.current, getattr(self, name)))
 
     def ratio(self, current):
         return self.at("push", current) / current
@@ -445,7 +439,7 @@ def size_d(table_folder=tables.FOLDER, kit=None, core=CORE, targets=TARGETS, fol
             "cd": {**UNIT, "units": goal[("compensation", "cd_units")]},
         },
         "load": load,
-        "iref": {"w": 0.35, "l": 65.0, "segments": bodies},
+        "iref": {"w": 0.35, "l": bdfvf.IREF_LENGTH, "segments": bodies},
         "notes": notes,
         "where": {"push_margin": weakest.name, "iq_worst_ua": worst.name},
     }

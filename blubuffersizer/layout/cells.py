@@ -33,12 +33,7 @@ def write_all(path=design.DEFAULT, folder=ROOT / "build" / "gds", names=None):
     for name in names:
         netlist.cell_lines(name, sizing)
 
-    libraries = {}
-    for name, draw in drawers.items():
-        try:
-            libraries[name] = draw(sizing)
-        except KeyError as error:
-            raise CellError(f"cell {name} needs {error}, which the sizing lacks") from error
+    libraries = {name: draw(sizing) for name, draw in drawers.items()}
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
