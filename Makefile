@@ -5,7 +5,7 @@ DESIGN = designs/bdfvf.toml
 
 TABLES = build/tables/pfet_tt_27.npz
 
-.PHONY: all build sizing netlists layouts ringcheck tables fit gate check test signoff clean
+.PHONY: all build sizing netlists layouts ringcheck tables fit gate check test signoff crossings clean
 
 all: build gate check
 
@@ -56,6 +56,14 @@ test: $(VENV)/installed
 
 signoff: build
 	signoff run $(CONFIG)
+
+# every bench at the crossings outside CI, and the input current at its own 27 C
+CROSSINGS = --corner ff_high_rc,ss_low_rc,sf,fs --samples 0
+
+crossings: build
+	signoff sim study/crossings.toml dc psrr load ac startup thd cin noise slew $(CROSSINGS) \
+		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings
+	signoff sim study/crossings.toml dc $(CROSSINGS) --at temp=27 --at vdd=1.62,1.98 --out build/crossings27
 
 clean:
 	rm -rf build

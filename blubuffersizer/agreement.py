@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, design, gate, netlist, spice, tables
+from . import ROOT, archive, design, gate, netlist, spice, tables
 
 TOLERANCE = 0.20
 FIGURES = ("id", "gm", "gmb")
@@ -145,12 +145,19 @@ def bulk_rows(sizing, op, table, folder, kit=None):
     return rows
 
 
-def run(sizing_path=design.CORE, folder=None, table_folder=tables.FOLDER, kit=None):
+def run(sizing_path=design.CORE, folder=None, table_folder=tables.FOLDER, kit=None, log=print):
     sizing = design.load(sizing_path)
     folder = Path(folder or ROOT / "build" / "agreement")
     loaded = {kind: tables.load(kind, CORNER, TEMP, table_folder) for kind in ("pfet", "nfet")}
+
+    # the bulk run holds MP1 at the operating point of the core run
+    progress = archive.Progress(2, log)
     op = simulate_core(sizing, sizing_path, folder / "core", kit)
-    return core_rows(sizing, op, loaded.__getitem__) + bulk_rows(sizing, op, loaded["pfet"], folder / "bulk", kit)
+    progress("core")
+    rows = core_rows(sizing, op, loaded.__getitem__)
+    rows += bulk_rows(sizing, op, loaded["pfet"], folder / "bulk", kit)
+    progress("bulk")
+    return rows
 
 
 def worst(rows):

@@ -48,6 +48,41 @@ def failure(name, problem, run, error):
     return error(f"{name}: {text}"), run
 
 
+class Progress:
+    """A counted line per finished run, with the seconds since the count began."""
+
+    def __init__(self, total, log=print):
+        self.total = total
+        self.log = log
+        self.done = 0
+        self.start = time.monotonic()
+
+    def __call__(self, name):
+        self.done += 1
+        self.log(f"[{self.done}/{self.total}] {name} {time.monotonic() - self.start:6.1f} s")
+
+
+def run_all(jobs, log=print, pool_size=None):
+    """Results of named jobs on a thread pool, in the order given, with a counted line as each one finishes.
+
+    A job is a pair (name, function), the function called without arguments. The
+    first job to fail raises, and the jobs that have not started are cancelled.
+    """
+    progress = Progress(len(jobs), log)
+    with ThreadPoolExecutor(max_workers=pool_size or max(1, min(len(jobs), workers()))) as pool:
+        futures = [pool.submit(function) for _, function in jobs]
+        names = {future: name for future, (name, _) in zip(futures, jobs)}
+        try:
+            for future in as_completed(futures):
+                future.result()
+                progress(names[future])
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return [future.result() for future in futures]
+
+
 def build(folder, jobs, error, run_folder=None, log=print, pool_size=None):
     """Run every job on a thread pool and place the files they staged into folder once all succeeded.
 
@@ -68,6 +103,7 @@ def build(folder, jobs, error, run_folder=None, log=print, pool_size=None):
     staging = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
     pool_size = pool_size or workers()
     start = time.monotonic()
+    progress = Progress(len(jobs), log)
 
     def attempt(name, function):
         # a log left by an earlier build would be taken for this run's own
@@ -95,14 +131,14 @@ def build(folder, jobs, error, run_folder=None, log=print, pool_size=None):
         with ThreadPoolExecutor(max_workers=pool_size) as pool:
             futures = {pool.submit(attempt, name, function): name for name, function in jobs}
             try:
-                for done, future in enumerate(as_completed(futures), 1):
+                for future in as_completed(futures):
                     name = futures[future]
                     try:
                         staged.append(future.result())
                     except Exception as problem:
                         wrapped, kept = failure(name, problem, runs / name, error)
                         raise wrapped from problem
-                    log(f"[{done}/{len(jobs)}] {name} {time.monotonic() - start:6.1f} s")
+                    progress(name)
             except BaseException:
                 for future in futures:
                     future.cancel()

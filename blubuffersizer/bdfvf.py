@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from . import ROOT, design, spice, tables
+from . import ROOT, archive, design, spice, tables
 
 CORE = design.CORE
 
@@ -22,9 +22,10 @@ class SizingError(ValueError):
     pass
 
 
-def resistance_per_um(corner=CORNER, temp=TEMP, folder=None, kit=None):
+def resistance_per_um(corner=CORNER, temp=TEMP, folder=None, kit=None, log=print):
     """Resistance of 1 um of the 0.35 um wide res_xhigh_po body, ohm."""
     folder = Path(folder or ROOT / "build" / "sizing" / "resistor")
+    progress = archive.Progress(1, log)
     deck = "\n".join(
         [
             "res_xhigh_po body at 1 V",
@@ -47,6 +48,7 @@ def resistance_per_um(corner=CORNER, temp=TEMP, folder=None, kit=None):
             current = float(line.split("=")[1])
             if current <= 0:
                 raise SizingError(f"res_xhigh_po probe gave {current} A")
+            progress("resistor")
             return 1.0 / current / PROBE_LENGTH
     raise SizingError("res_xhigh_po probe printed no current")
 
@@ -103,7 +105,7 @@ def core_devices(path=CORE):
     return devices, sizing["load"]
 
 
-def size_a(table_folder=tables.FOLDER, kit=None, core=CORE, i1=1.5e-6, miller=1.0e-12):
+def size_a(table_folder=tables.FOLDER, kit=None, core=CORE, i1=1.5e-6, miller=1.0e-12, log=print):
     """Fig. 4 of the paper: MP3 driven from y through a res_xhigh_po level shift."""
     devices, load = core_devices(core)
     nfet = tables.load("nfet", CORNER, TEMP, table_folder)
@@ -116,7 +118,7 @@ def size_a(table_folder=tables.FOLDER, kit=None, core=CORE, i1=1.5e-6, miller=1.
     drop = VDD - vgs4 - vsg3
     if drop <= 0:
         raise SizingError(f"no room for the level shift: VGS4 {vgs4:.3f} V and VSG3 {vsg3:.3f} V")
-    length = drop / i1 / resistance_per_um(kit=kit)
+    length = drop / i1 / resistance_per_um(kit=kit, log=log)
     side = math.sqrt(miller / 2 / CAP_PER_UM2)
     return {
         "scheme": "a",
@@ -175,11 +177,12 @@ def reference_lines(bodies, startup, sizes=None):
     return lines
 
 
-def unit_current(folder=None, kit=None):
+def unit_current(folder=None, kit=None, log=print):
     """Current of one MNB-sized sink under the reference of schemes b and c at the nominal point, A."""
     from . import netlist
 
     folder = Path(folder or ROOT / "build" / "sizing" / "reference")
+    progress = archive.Progress(1, log)
     lines = [
         "reference of the bias schemes at the nominal point",
         f'.lib "{spice.kit_library(kit)}" {CORNER}',
@@ -207,6 +210,7 @@ def unit_current(folder=None, kit=None):
             current = float(line.split("=")[1])
             if current <= 0:
                 raise SizingError(f"reference probe gave {current} A into the sink")
+            progress("reference")
             return current
     raise SizingError("reference probe printed no sink current")
 
@@ -238,8 +242,10 @@ def check_ib(ib, ceiling, loop_gain, copy):
         )
 
 
-def size_b(table_folder=tables.FOLDER, kit=None, core=CORE, ib=1.6e-6, ceiling=18e-6, loop_gain=7.2):
-    """Push MP3 = m fingers of the diode MP7, fed Ib less a copy a of the MN4 current."""
+def size_b(
+    table_folder=tables.FOLDER, kit=None, core=CORE, ib=1.6e-6, ceiling=18e-6, loop_gain=7.2, floor=0.25, log=print
+):
+    """Push MP3 = m fingers of the diode MP7, fed Ib less a copy a of the MN4 current; MN12 sinks floor units from g."""
     devices, load = core_devices(core)
     copy = COPY_WIDTH / devices["mn4"]["w"]
     check_ib(ib, ceiling, loop_gain, copy)
@@ -247,7 +253,7 @@ def size_b(table_folder=tables.FOLDER, kit=None, core=CORE, ib=1.6e-6, ceiling=1
     m = math.ceil(ceiling / ib - 1e-9)
     a = loop_gain / m
     fold = round(a / copy)
-    sink = unit_current(kit=kit)
+    sink = unit_current(kit=kit, log=log)
     sinks = round(ib / sink)
     i1 = m * sinks * sink / (2 + m * copy * fold)
 
@@ -259,7 +265,7 @@ def size_b(table_folder=tables.FOLDER, kit=None, core=CORE, ib=1.6e-6, ceiling=1
     devices["mp9"] = mos(1.0, 0.5, fold)
     w, l, _ = REFERENCE["mnb"]
     devices["mn10"] = mos(w, l, sinks)
-    devices["mn12"] = mos(w, l, 1)
+    devices["mn12"] = mos(w, l / floor, 1)
     devices.update(reference_devices())
     ratios = {
         f"push_{corner}_{temp:g}": push_ratio(corner, temp, ib / unit["w"] * 10.0, table_folder)
@@ -283,8 +289,11 @@ def size_b(table_folder=tables.FOLDER, kit=None, core=CORE, ib=1.6e-6, ceiling=1
     }
 
 
-def size_c(table_folder=tables.FOLDER, kit=None, core=CORE, k=20, m=20, fold=10):
-    """Translinear loop: VGS of MN11 at I1/k + I7 and of MN7 at I7 against two reference diodes."""
+def size_c(table_folder=tables.FOLDER, kit=None, core=CORE, k=20, m=20, fold=10, log=print):
+    """Translinear loop: VGS of MN11 at I1/k + I7 and of MN7 at I7 against two reference diodes.
+
+    Nothing is simulated, so log is not called.
+    """
     devices, load = core_devices(core)
     devices["mp3"] = mos(2.0, 0.3, m)
     devices["mp7"] = mos(1.0, 0.3, 1)
@@ -332,13 +341,13 @@ OUTPUTS = {scheme: ROOT / "designs" / "attempts" / f"{scheme}.toml" for scheme i
 OPTIONS = {"ib": ("b",), "targets": ("d",)}
 
 
-def size(scheme, table_folder=tables.FOLDER, kit=None, core=CORE, **options):
+def size(scheme, table_folder=tables.FOLDER, kit=None, core=CORE, log=print, **options):
     if scheme not in SIZERS:
         raise SizingError(f"unknown bias scheme {scheme}; the tool sizes {', '.join(SIZERS)}")
     refused = [name for name in options if scheme not in OPTIONS.get(name, ())]
     if refused:
         raise SizingError(f"scheme {scheme} takes no {', '.join(refused)}")
-    return SIZERS[scheme](table_folder=table_folder, kit=kit, core=core, **options)
+    return SIZERS[scheme](table_folder=table_folder, kit=kit, core=core, log=log, **options)
 
 
 def summary(sizing):

@@ -176,6 +176,37 @@ def command_plots(args):
     return 0
 
 
+def command_thd(args):
+    from . import waveforms
+
+    time, (value,) = waveforms.read(args.wave, [args.trace])
+    figure = waveforms.thd(time, value, args.frequency, periods=args.periods, harmonics=args.harmonics)
+    print(f"thd_pct = {figure:.6g}")
+    return 0
+
+
+def command_slew(args):
+    from . import waveforms
+
+    time, (drive, response) = waveforms.read(args.wave, [args.drive, args.trace])
+    rising, falling, slower = waveforms.slew(time, drive, response)
+    print(f"rise_v_us = {rising * 1e-6:.6g}")
+    print(f"fall_v_us = {falling * 1e-6:.6g}")
+    print(f"slew_v_us = {slower * 1e-6:.6g}")
+    return 0
+
+
+def command_datasheet(args):
+    from . import datasheet
+
+    writable(args.out)
+    source = f"python -m blubuffersizer datasheet from {args.values}"
+    rows = datasheet.write(args.limits, args.values, args.out, args.made_by, source)
+    missed = [row.name for row in rows if row.status.startswith("missed")]
+    print(f"wrote {args.out}: {len(rows)} rows, missed: {', '.join(missed) or 'none'}")
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
@@ -297,6 +328,40 @@ def parser():
     )
     figures.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNG and CSV files")
     figures.add_argument("--folder", default=str(ROOT / "build" / "plots"), help="run folder")
+
+    distortion = command(
+        "thd",
+        "Print the total harmonic distortion of the last periods of an ngspice wrdata waveform as thd_pct.",
+        command_thd,
+    )
+    distortion.add_argument("wave", help="wrdata file written with wr_singlescale and wr_vecnames")
+    distortion.add_argument("--frequency", type=float, required=True, help="frequency of the fundamental in Hz")
+    distortion.add_argument("--trace", default="v(out)", help="trace to judge")
+    distortion.add_argument("--periods", type=int, default=5, help="periods judged at the end of the record")
+    distortion.add_argument("--harmonics", type=int, default=9, help="harmonics above the fundamental")
+
+    slope = command(
+        "slew",
+        "Print the slopes between 10 and 90 percent of the output's rising and falling steps in an ngspice"
+        " wrdata waveform, and the slower as slew_v_us.",
+        command_slew,
+    )
+    slope.add_argument("wave", help="wrdata file written with wr_singlescale and wr_vecnames")
+    slope.add_argument("--drive", default="v(in)", help="trace of the input steps")
+    slope.add_argument("--trace", default="v(out)", help="trace to judge")
+
+    sheet = command(
+        "datasheet",
+        "Write the table of every row of the specification with its figure at tt, 27 C, 1.8 V and its worst,"
+        " from the figures of a signoff run.",
+        command_datasheet,
+    )
+    sheet.add_argument("--config", dest="limits", default=str(ROOT / "signoff" / "bdfvf.toml"), help="signoff configuration, with the limits it includes")
+    sheet.add_argument(
+        "--values", default=str(ROOT / "build" / "signoff" / "bdfvf" / "spec" / "values.csv"), help="values.csv of the run"
+    )
+    sheet.add_argument("--out", default=str(ROOT / "doc" / "bdfvf_rows.rst"), help="reStructuredText table to write")
+    sheet.add_argument("--run", dest="made_by", required=True, help="the run that made the figures, as the table names it")
     return top
 
 
@@ -308,7 +373,7 @@ def main(argv=None):
             options.error(f"{args.command} takes no --{name}")
     try:
         return args.run(args)
-    except (design.DesignError, FileNotFoundError, ValueError, RuntimeError) as error:
+    except (design.DesignError, OSError, ValueError, RuntimeError) as error:
         message = " ".join(str(error).split())
         print(f"blubuffersizer: {message}", file=sys.stderr)
         return 2

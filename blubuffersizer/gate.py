@@ -1,10 +1,10 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
 import re
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
-from . import ROOT, design, netlist, spice
+from . import ROOT, archive, design, netlist, spice
 
 PFET_PATH = "msky130_fd_pr__pfet_01v8"
 NFET_PATH = "msky130_fd_pr__nfet_01v8"
@@ -190,20 +190,18 @@ def run_condition(sizing, sizing_path, condition, folder, constants, cells_folde
     return evaluate(base, shifted, sizing, constants)
 
 
-def run(sizing_path=design.CORE, folder=None, conditions=CONDITIONS, cells_folder=None, kit=None):
+def run(sizing_path=design.CORE, folder=None, conditions=CONDITIONS, cells_folder=None, kit=None, log=print):
     sizing = design.load(sizing_path)
     folder = Path(folder or ROOT / "build" / "gate")
     constants = matching_constants(kit=kit)
 
     # one ngspice process, in its own folder, for each condition
-    with ThreadPoolExecutor(max_workers=len(conditions)) as pool:
-        jobs = {
-            condition.name: pool.submit(
-                run_condition, sizing, sizing_path, condition, folder, constants, cells_folder, kit
-            )
-            for condition in conditions
-        }
-        return {name: job.result() for name, job in jobs.items()}
+    jobs = [
+        (condition.name, partial(run_condition, sizing, sizing_path, condition, folder, constants, cells_folder, kit))
+        for condition in conditions
+    ]
+    sweeps = archive.run_all(jobs, log, pool_size=max(1, len(jobs)))
+    return {condition.name: sweep for condition, sweep in zip(conditions, sweeps)}
 
 
 def report(results, points=(0.1, 1.0, 2.0, 5.0, 8.0, 11.0)):
@@ -230,9 +228,10 @@ def report(results, points=(0.1, 1.0, 2.0, 5.0, 8.0, 11.0)):
     return "\n".join(lines), verdict
 
 
-def monte_carlo(sizing_path=design.CORE, condition=CONDITIONS[0], current=1e-6, samples=30, folder=None):
+def monte_carlo(sizing_path=design.CORE, condition=CONDITIONS[0], current=1e-6, samples=30, folder=None, log=print):
     """Output errors in mV of the core over fixed-seed mismatch samples of the kit."""
     folder = Path(folder or ROOT / "build" / "gate" / f"mc_{condition.name}")
+    progress = archive.Progress(1, log)
     netlist.write_all(sizing_path, folder / "cells")
     title = f"core mismatch at {condition.name}"
     lines = core_circuit(title, f"{condition.corner}_mm", condition.temp, condition.vin, current, folder / "cells")
@@ -256,4 +255,5 @@ def monte_carlo(sizing_path=design.CORE, condition=CONDITIONS[0], current=1e-6, 
     values = [float(match) for match in re.findall(r"^sample \d+ error_mv = (\S+)", text, re.M)]
     if len(values) != samples:
         raise GateError(f"{folder}: {len(values)} of {samples} mismatch samples printed")
+    progress(f"mc_{condition.name}")
     return values

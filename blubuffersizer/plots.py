@@ -1,10 +1,9 @@
-import os
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
-from . import ROOT, spice
+from . import ROOT, archive, spice
 
 COMMAND = "python -m blubuffersizer plots"
 CELLS_FOLDER = ROOT / "cells"
@@ -249,12 +248,12 @@ def build(out=OUT, folder=FOLDER, cells_folder=CELLS_FOLDER, extracted=None, kit
 
     folder = Path(folder)
     options = {"cells_folder": cells_folder, "extracted": extracted, "kit": kit}
-    tasks = [(run_transfer, netlist, folder / f"transfer_{netlist}") for netlist in NETLISTS]
-    tasks += [(run_load, netlist, folder / f"load_{netlist}") for netlist in NETLISTS]
-    workers = max(1, min(len(tasks), len(os.sched_getaffinity(0))))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(function, netlist, run_folder, **options) for function, netlist, run_folder in tasks]
-        runs = [future.result() for future in futures]
+    jobs = [
+        (f"{name}_{netlist}", partial(function, netlist, folder / f"{name}_{netlist}", **options))
+        for name, function in (("transfer", run_transfer), ("load", run_load))
+        for netlist in NETLISTS
+    ]
+    runs = archive.run_all(jobs, log)
     transfers, loads = runs[: len(NETLISTS)], runs[len(NETLISTS) :]
 
     out = Path(out)

@@ -1,8 +1,8 @@
 import math
 import re
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -184,26 +184,28 @@ def read_probe(text, where):
     return values
 
 
+def run_name(kind, condition):
+    return f"{kind}_{condition.corner}_{condition.temp:g}_{condition.vdd:g}"
+
+
 def probe(condition, bodies, copy, folder, kit=None, sink_l=8.0):
-    name = f"reference_{condition.corner}_{condition.temp:g}_{condition.vdd:g}"
-    text = spice.run(reference_deck(condition, bodies, copy, kit, sink_l=sink_l), Path(folder) / name, "reference")
+    deck = reference_deck(condition, bodies, copy, kit, sink_l=sink_l)
+    text = spice.run(deck, Path(folder) / run_name("reference", condition), "reference")
     return read_probe(text, condition.name)
 
 
 def probes(conditions, bodies, copy, finger, headroom, folder=None, kit=None, log=print, sink_l=8.0):
-    """Reference and push finger at each condition, one run folder each, a line per finished run."""
+    """Reference and push finger at each condition, one run folder each, a counted line per finished run."""
     folder = Path(folder or ROOT / "build" / "sizing" / "scheme_d")
-    workers = max(1, min(2 * len(conditions), archive.workers()))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {}
-        for condition in conditions:
-            jobs[(condition, "reference")] = pool.submit(probe, condition, bodies, copy, folder, kit, sink_l)
-            jobs[(condition, "finger")] = pool.submit(finger_probe, condition, finger, headroom, REST_VIN, folder, kit)
-        found = {}
-        for (condition, kind), job in jobs.items():
-            found.setdefault(condition, {})[kind] = job.result()
-            log(f"probe {kind} at {condition.name}")
-        return found
+    runs = []
+    for condition in conditions:
+        runs.append((condition, "reference", partial(probe, condition, bodies, copy, folder, kit, sink_l)))
+        runs.append((condition, "finger", partial(finger_probe, condition, finger, headroom, REST_VIN, folder, kit)))
+    results = archive.run_all([(run_name(kind, condition), job) for condition, kind, job in runs], log)
+    found = {}
+    for (condition, kind, _), result in zip(runs, results):
+        found.setdefault(condition, {})[kind] = result
+    return found
 
 
 # push finger from ngspice: the tables scale only from 7 um to 15 um wide
@@ -272,7 +274,7 @@ class Finger:
 
 
 def finger_probe(condition, finger, headroom, rest_vin, folder, kit=None):
-    where = Path(folder) / f"finger_{condition.corner}_{condition.temp:g}_{condition.vdd:g}"
+    where = Path(folder) / run_name("finger", condition)
     spice.run(finger_deck(condition, finger, headroom, rest_vin, kit), where, "finger")
     traces = spice.read_raw(where / "finger.raw", ["push", "rest", "gm", "cgg"])
     start, stop, step = SWEEP_UA

@@ -11,7 +11,7 @@ On a fresh machine, from a clone of this repository:
 | `make` | builds the virtual environment and the device and junction tables, sizes the whole block into `designs/bdfvf.toml` (and the other attempts of the bias study into `designs/attempts/`), writes `cells/*.spice` and `build/gds/*.gds` from that sizing, checks the guard ring of the block, and runs the core sizing gate and the agreement check on `designs/core.toml` |
 | `make test` | runs the tests of the project's own code |
 
-`make signoff` builds everything and runs `signoff run signoff/bdfvf.toml`. `bash .ci/run` does what CI does.
+`make signoff` builds everything and runs `signoff run signoff/bdfvf.toml`. `bash .ci/run` does what CI does. `make crossings` runs every bench of the block outside CI at the crossings of `study/crossings.toml` into `build/crossings/`.
 
 The tool itself is `python -m blubuffersizer COMMAND` with these commands:
 
@@ -26,6 +26,9 @@ The tool itself is `python -m blubuffersizer COMMAND` with these commands:
 | `tables [--corner C] [--temp T] [--folder DIR]` | builds the device tables of pfet_01v8 and nfet_01v8 and the n-well junction tables into `build/tables/` (about a minute on 8 cores); the tables built replace their old copies once every run has succeeded, other files stay, and a failed run leaves its log in `DIR-runs/` |
 | `fit` | fits eq. 1 of the paper to the tables, charts gmb/ID against VBS and predicts the junction of the drawn n-well |
 | `check` | compares ID, gm and gmb from the tables with ngspice operating points of the core and of MP1 with its bulk moved; ends in `AGREEMENT PASS` or `AGREEMENT FAIL` |
+| `thd WAVE --frequency HZ` | prints `thd_pct`, the distortion of the last five periods of an ngspice `wrdata` file from the second to the tenth harmonic (the post of the `thd` bench) |
+| `slew WAVE` | prints the 10 % to 90 % slopes of the output's rising and falling steps in an ngspice `wrdata` file and the slower as `slew_v_us` (the post of the `slew` bench) |
+| `datasheet --run TEXT` | writes `doc/bdfvf_rows.rst`, every row of the specification of `signoff/bdfvf.toml` with its figure at tt, 27 C, 1.8 V and its worst, from the `values.csv` of the last `signoff run` |
 
 `--design FILE` and `--kit NAME` may stand before or after the command. The commands that read a sizing take `--design`: `size`, `gate` and `check` read the core and default to `designs/core.toml` (the block's 40 um pair fingers lie outside the band where the tables scale), while `netlist`, `layout` and `fit` default to `designs/bdfvf.toml`. The simulating commands take `--kit` for the kit under `$PDK_ROOT` (only sky130A is known). A command refuses an option it does not read, checks its output paths before any work, and on an error writes nothing and exits non-zero with a one-line message. `python -m blubuffersizer COMMAND --help` shows each command's options and defaults.
 
@@ -39,9 +42,10 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 
 | path | contents |
 |---|---|
-| `blubuffersizer/` | the tool: `spice` (ngspice runs), `archive` (table runs and archives), `tables`, `wells` and `level1` (device and junction tables, eq. 1 fit), `agreement`, `gate` (core sizing gate), `bdfvf` and `scheme_d` (sizing of the whole block), `netlist`, `design`, `layout/` (gdstk primitives, cells and the block), `ringcheck` (guard ring of the block), `plots` |
+| `blubuffersizer/` | the tool: `spice` (ngspice runs), `archive` (table runs and archives), `tables`, `wells` and `level1` (device and junction tables, eq. 1 fit), `agreement`, `gate` (core sizing gate), `bdfvf` and `scheme_d` (sizing of the whole block), `netlist`, `design`, `layout/` (gdstk primitives, cells and the block), `ringcheck` (guard ring of the block), `plots`, `waveforms` (THD and slew of the stretch benches), `datasheet` |
 | `designs/` | sizings, one TOML file each: `core.toml` (the core, input of the sizing), `bdfvf.toml` (the block, written by `size`), `attempts/` (the other attempts of the bias study), `targets/` (the named targets of the attempts of scheme d) |
-| `benches/` | ngspice testbenches of the specification rows (`dc`, `psrr`, `load`, `ac`, `startup`) |
+| `benches/` | ngspice testbenches of the specification rows (`dc`, `psrr`, `load`, `ac`, `startup`, and the stretch rows' `thd`, `cin`, `noise`, `slew`) |
+| `study/` | configurations of runs outside CI (`crossings.toml`) |
 | `cells/` | schematics written by `netlist` from `designs/bdfvf.toml` |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `doc/` | the design document with its plots, the tables and their fit, and the review table |
