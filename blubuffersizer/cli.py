@@ -200,7 +200,9 @@ def command_datasheet(args):
     from . import datasheet
 
     writable(args.out)
-    source = f"python -m blubuffersizer datasheet from {args.values}"
+    values = Path(args.values).absolute()
+    shown = values.relative_to(ROOT) if values.is_relative_to(ROOT) else values
+    source = f"python -m blubuffersizer datasheet from {shown}"
     rows = datasheet.write(args.limits, args.values, args.out, args.made_by, source)
     missed = [row.name for row in rows if row.status.startswith("missed")]
     print(f"wrote {args.out}: {len(rows)} rows, missed: {', '.join(missed) or 'none'}")

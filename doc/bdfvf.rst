@@ -1,7 +1,14 @@
 Class-AB bulk-driven flipped voltage follower
 =============================================
 
-The block is the class-AB bulk-driven flipped voltage follower (BDFVF) of "Bulk-Driven Flipped Voltage Follower" (Haga and Kale), section III and Fig. 4. MP1 takes the input on its bulk, MP2 is its replica diode, MN4 takes the sink current and MN5 mirrors it into the replica branch. MP1 and MP2 share gate and source, so the output follows the input when the two branches carry equal currents. The core and the central cells are described first, then the whole block with the bias that the bias study chose, and the benches that hold it to the specification.
+The block is the class-AB bulk-driven flipped voltage follower (BDFVF) of "Bulk-Driven Flipped Voltage Follower" (Haga and Kale), section III and Fig. 4. MP1 takes the input on its bulk, MP2 is its replica diode, MN4 takes the sink current and MN5 mirrors it into the replica branch. MP1 and MP2 share gate and source, so the output follows the input when the two branches carry equal currents.
+
+Specification
+-------------
+
+The table below holds every row of the specification with its limit, its figure at tt, 27 C, 1.8 V and its worst figure over every corner and condition of the row, all on the R/C-extracted block. The corners are the three of the specification (tt, ss with high resistance and capacitance, ff with low) and ``ff_high_rc`` (ff transistors with high resistance and capacitance), which ``signoff/bdfvf.toml`` adds because that crossing once broke load regulation (see "Crossings"). Stretch rows run at each corner's own temperature and supply, are printed by ``signoff run`` and gate nothing. The quiescent current is the one binding row that the block misses, and it stands in ``signoff/pending`` with the reason that the bias study gives. ``python -m blubuffersizer datasheet`` writes the table from the ``values.csv`` of a ``signoff run``.
+
+.. include:: bdfvf_rows.rst
 
 Core
 ----
@@ -281,7 +288,7 @@ Whole block
 
 The top cell ``bdfvf`` (ports ``in out vdd vss``) places the central cells and the bias of scheme b of the bias study below. ``python -m blubuffersizer size`` writes its sizing to ``designs/bdfvf.toml`` from the core of ``designs/core.toml``, the device tables and two ngspice probes, and ``python -m blubuffersizer netlist`` writes ``cells/bdfvf.spice`` from it, one instance per finger. Its layout is described under "Layout of the block" below, and every binding row is judged on its R/C extraction.
 
-MP3 pushes current into ``out`` and is 12 fingers of the diode MP7 at ``w``. MN10 sinks Ib from ``w``, and MN6/MN6C copy the MN4 current I1 at 0.15 into MP8, which MP9 folds into ``w`` at 4 to 1. MP7 therefore carries Ib - a I1 with a = 0.6, the push current is m (Ib - a I1) with m = 12, and it can never exceed m Ib. At rest MP3 carries the current of both branches, so I1 = m Ib / (2 + m a). MN12 sinks one unit of the reference current from ``g``, which leaves the replica loop no state in which MP1 and MP2 carry no current and the push current flows into ``in`` through the source junction of MP1. The capacitors from ``g`` to ``in`` and from ``y`` to ``in`` let ``g`` follow the input at high frequency, so the replica loop only sets the DC accuracy, and the one from ``g`` to ``vss`` damps it.
+MP3 pushes current into ``out`` and is 12 fingers of the diode MP7 at ``w``. MN10 sinks Ib from ``w``, and MN6/MN6C copy the MN4 current I1 at 0.15 into MP8, which MP9 folds into ``w`` at 4 to 1. MP7 therefore carries Ib - a I1 with a = 0.6, the push current is m (Ib - a I1) with m = 12, and it can never exceed m Ib. At rest MP3 carries the current of both branches, so I1 = m Ib / (2 + m a). MN12 sinks a quarter unit of the reference current from ``g`` (2/16 against the 2/4 of MNB), which leaves the replica loop no state in which MP1 and MP2 carry no current and the push current flows into ``in`` through the source junction of MP1. MP2 carries that floor on top of the current of MP1, and the bulk-driven pair turns the difference into an offset that grows as I1 falls under load, so the floor is kept small (see "Crossings"). The capacitors from ``g`` to ``in`` and from ``y`` to ``in`` let ``g`` follow the input at high frequency, so the replica loop only sets the DC accuracy, and the one from ``g`` to ``vss`` damps it.
 
 .. list-table:: Bias, push and compensation (``designs/bdfvf.toml``)
    :header-rows: 1
@@ -332,9 +339,9 @@ MP3 pushes current into ``out`` and is 12 fingers of the diode MP7 at ``w``. MN1
      - ``g``
      - ``nb``
      - ``vss``
-     - 2/4
+     - 2/16
      - 1
-     - floor of the replica current
+     - floor of the replica current at a quarter unit
    * - CGI, CYI, CGG
      - ``g``, ``y``, ``g``
      -
@@ -498,7 +505,7 @@ Every row but the quiescent current holds at every corner and condition, load re
 Attempt c
 ~~~~~~~~~
 
-Scheme c replaces the subtraction at ``w`` by a translinear loop. MN6/MN6C copy I1 at 1/20, MP8/MP9 fold the copy at 10 into the diode MN11 at ``dt``, and MN7 (drain ``w``, gate ``t``, source ``dt``) carries the MP7 current I7. MNT1 and MNT2 are stacked diodes fed by MPT from the reference gate ``e``. The loop VGS(MNT1) + VGS(MNT2) = VGS(MN11) + VGS(MN7) holds (I1/k + I7) I7 near It^2 in weak inversion, so the push rises as I1 falls and is bounded near m It. MP3 is 20 fingers of 2/0.3 and MP7 one finger of 1/0.3. The reference, MN12 and CD are those of scheme b, and the replica loop has 10 units of 14x14 from ``g`` to ``in`` and one 2x2 unit each for CYI and CGG.
+Scheme c replaces the subtraction at ``w`` by a translinear loop. MN6/MN6C copy I1 at 1/20, MP8/MP9 fold the copy at 10 into the diode MN11 at ``dt``, and MN7 (drain ``w``, gate ``t``, source ``dt``) carries the MP7 current I7. MNT1 and MNT2 are stacked diodes fed by MPT from the reference gate ``e``. The loop VGS(MNT1) + VGS(MNT2) = VGS(MN11) + VGS(MN7) holds (I1/k + I7) I7 near It^2 in weak inversion, so the push rises as I1 falls and is bounded near m It. MP3 is 20 fingers of 2/0.3 and MP7 one finger of 1/0.3. The reference and CD are those of scheme b, MN12 is one whole unit (2/4), and the replica loop has 10 units of 14x14 from ``g`` to ``in`` and one 2x2 unit each for CYI and CGG.
 
 .. list-table:: Attempt c on the schematic
    :header-rows: 1
@@ -832,7 +839,7 @@ Attempt f takes three CYO units, and the layout now stacks the push and copy row
 Choice
 ~~~~~~
 
-Scheme b stays the block (``designs/bdfvf.toml``). It is the only attempt that holds every row but the quiescent current on its extraction, and its one miss is 9.48 uA against 6 uA. Attempts d and f meet the quiescent current on their extraction (5.24 uA and 5.44 uA), the extracted run of attempt e was stopped before its figures were written, and each attempt misses another row that the block meets, so none may replace it. Attempt a misses five rows because the supply and the temperature set its current, and attempt c cannot hold the loop stable while it sources the load.
+Scheme b stays the block (``designs/bdfvf.toml``). It is the only attempt that holds every row but the quiescent current on its extraction, and its one miss is 9.42 uA against 6 uA (9.48 uA before MN12 fell to a quarter unit). Attempts d and f meet the quiescent current on their extraction (5.24 uA and 5.44 uA), the extracted run of attempt e was stopped before its figures were written, and each attempt misses another row that the block meets, so none may replace it. Attempt a misses five rows because the supply and the temperature set its current, and attempt c cannot hold the loop stable while it sources the load.
 
 The study leaves the quiescent current out of reach with this reference and this push drive. The supply-independent Ib and the narrower push fingers took the predicted and extracted current under 5.5 uA, but three rows pull against each other through two small nodes. A start-up sink strong enough to start the cell within 200 us at 1.62 V carries supply ripple into ``e`` above the bandwidth of the reference loop, so PSRR falls under 30 dB. The CD that lets such a sink start the cell in time lets the reference ring after a load step that couples into ``e``, so load regulation passes 15 mV. The push loop at a m near 9 needs ``f`` and ``w`` faster than their 40 fF to 60 fF of wiring allow, and the CYO that damps it cuts the bandwidth at ss, -40 C. A next attempt would shield ``e`` from ``w`` and ``f`` in the channel, filter the sink at ``k`` and give ``f`` a lower impedance.
 
@@ -846,12 +853,14 @@ Sizing of scheme b
 
 ``size --scheme b`` takes three targets from the study: Ib = 1.6 uA, a push ceiling m Ib of 18 uA and a push-loop gain a m of 7.2. In the study's sizings of scheme b, which are not kept in the project, a m near 12 peaked 4 dB to 5 dB at ff, 125 C, 1.98 V, and 7.2 stayed under 3 dB. It sets m to the smallest whole number that reaches the ceiling (12), a to the loop gain over m (0.6), and the fold ratio to a over the copy ratio of MN6 (0.15, so MP9 has 4 fingers). The count of MN10 fingers is Ib over the unit current of the reference, which an ngspice operating point of the reference alone gives (16 fingers, 1.56 uA). The resting current of the push loop is then m Ib / (2 + m a) = 2.03 uA.
 
+MN12 is drawn four times as long as MNB, so it sinks about a quarter of the unit current (``floor`` of ``size_b``, 0.25). The figures of "Attempt b" above are those of the first sizing, with MN12 at one whole unit. The quarter unit came with the crossing runs (see "Crossings").
+
 MP3 works with 0.12 V across it at VDD = 1.62 V and Vin = 1.5 V. The tool estimates its current there from a 10 um finger of the pfet table at L = 0.5 um and the same current per width, held at the VSG that the MP7 diode takes. The ratio to its saturated current is 0.823 at ss, -40 C, 0.818 at ff, -40 C and 0.811 at ss, 125 C (notes ``push_*`` in ``designs/bdfvf.toml``), so the ceiling at that point is about 15.2 uA, above the 10 uA of the load plus the core.
 
 Mismatch of the block
 ~~~~~~~~~~~~~~~~~~~~~
 
-The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch samples at each corner, -40 C and 125 C, 1.62 V and 1.98 V, on the R/C extraction of the block (``signoff run signoff/bdfvf.toml``). Each sample gives the largest \|Vout - Vin\| over the input range, and the row holds at every condition, with 20.9 mV at worst against 40 mV. On the schematic of the first sizing (10 um pair fingers, no CYO) the same row gave 24.7 mV at worst.
+The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch samples at each corner, -40 C and 125 C, 1.62 V and 1.98 V, on the R/C extraction of the block (``signoff run signoff/bdfvf.toml``). Each sample gives the largest \|Vout - Vin\| over the input range, and the row holds at every condition, with 15.6 mV at worst against 40 mV. With MN12 at one whole unit the same row gave 20.9 mV at worst, and on the schematic of the first sizing (10 um pair fingers, no CYO) 24.7 mV.
 
 .. list-table:: Worst \|Vout - Vin\| over Vin of each sample, 30 fixed seeds per condition, extracted block
    :header-rows: 1
@@ -861,55 +870,55 @@ The ``follower_error_mc`` row runs the ``dc`` bench on 30 fixed-seed mismatch sa
      - sigma (mV)
      - mean plus 3 sigma (mV)
    * - ss, -40 C, 1.62 V
-     - 7.14
-     - 3.64
-     - 18.0
+     - 5.11
+     - 2.64
+     - 13.0
    * - ss, -40 C, 1.98 V
-     - 6.76
-     - 3.57
-     - 17.5
+     - 4.99
+     - 2.61
+     - 12.8
    * - ss, 125 C, 1.62 V
-     - 9.11
-     - 3.11
-     - 18.4
+     - 5.49
+     - 2.79
+     - 13.9
    * - ss, 125 C, 1.98 V
-     - 8.99
-     - 3.14
-     - 18.4
+     - 5.44
+     - 2.78
+     - 13.8
    * - tt, -40 C, 1.62 V
-     - 7.44
-     - 3.67
-     - 18.5
+     - 5.23
+     - 2.64
+     - 13.1
    * - tt, -40 C, 1.98 V
-     - 7.26
-     - 3.59
-     - 18.0
+     - 5.18
+     - 2.60
+     - 13.0
    * - tt, 125 C, 1.62 V
-     - 9.83
-     - 3.16
-     - 19.3
+     - 5.90
+     - 2.85
+     - 14.5
    * - tt, 125 C, 1.98 V
-     - 9.70
-     - 3.16
-     - 19.2
+     - 5.86
+     - 2.84
+     - 14.4
    * - ff, -40 C, 1.62 V
-     - 8.10
-     - 3.61
-     - 18.9
+     - 5.62
+     - 2.55
+     - 13.3
    * - ff, -40 C, 1.98 V
-     - 7.83
-     - 3.58
-     - 18.6
+     - 5.51
+     - 2.42
+     - 12.8
    * - ff, 125 C, 1.62 V
-     - 10.95
-     - 3.31
-     - 20.9
+     - 6.82
+     - 2.82
+     - 15.3
    * - ff, 125 C, 1.98 V
-     - 10.99
-     - 3.17
-     - 20.5
+     - 6.92
+     - 2.89
+     - 15.6
 
-The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 3.1 mV to 3.7 mV here. The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so the two figures are close but need not agree.
+The sigma that the sizing gate predicts for the core from the kit's matching constants is 3.6 mV to 5.0 mV over its sweep, against 2.4 mV to 2.9 mV here (3.1 mV to 3.7 mV with MN12 at one whole unit). The two figures are not the same statistic. The gate adds device shifts as independent terms at one current, while the block takes the largest error over the input range, which folds its sign and adds the bias devices, so they need not agree.
 
 Layout of the block
 -------------------
@@ -932,7 +941,7 @@ Guard-ring check
 Schematic against extraction
 ----------------------------
 
-Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` and the schematic column from ``signoff sim signoff/bdfvf.toml dc psrr load ac startup --schematic``, both on the sizing of ``designs/bdfvf.toml`` with CYO. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls.
+Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` and the schematic column from ``signoff sim signoff/bdfvf.toml BENCH --schematic``, both on the sizing of ``designs/bdfvf.toml`` (MN12 at a quarter unit) at the four corners of the configuration. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls. The stretch rows of both are under "Stretch rows".
 
 .. list-table::
    :header-rows: 1
@@ -944,69 +953,211 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
      - note
    * - ``quiescent_current``
      - at most 6 uA
-     - 9.487 uA (ff, 125 C, 1.98 V)
-     - 9.483 uA (ff, 125 C, 1.98 V)
+     - 9.421 uA (ff, 125 C, 1.98 V)
+     - 9.417 uA (ff, 125 C, 1.98 V)
      - missed on both
    * - ``follower_error``
      - at most 40 mV
-     - 11.66 mV (ff, 125 C, 1.98 V)
-     - 11.65 mV (ff, 125 C, 1.98 V)
+     - 6.26 mV (ff_high_rc, 125 C, 1.62 V)
+     - 6.25 mV (ff_high_rc, 125 C, 1.62 V)
      - 
    * - ``follower_error_mc``
      - at most 40 mV
-     - 20.31 mV (ff, 125 C, 1.62 V)
-     - 20.87 mV (ff, 125 C, 1.62 V)
+     - 15.28 mV (ff, -40 C, 1.98 V)
+     - 15.59 mV (ff, 125 C, 1.98 V)
      - 
    * - ``startup``
      - at most 40 mV
-     - 12.10 mV (ff, 125 C, 1.62 V, 1.5 V)
-     - 12.09 mV (ff, 125 C, 1.62 V, 1.5 V)
+     - 6.35 mV (ff, 125 C, 1.62 V, 1.5 V)
+     - 6.33 mV (ff, 125 C, 1.62 V, 1.5 V)
      - 
    * - ``startup_bias``
      - 0.9 to 1.1
-     - 0.981 to 1.019 (least at tt, -40 C, 1.62 V, 1.1 V)
-     - 0.975 to 1.017 (least at tt, -40 C, 1.98 V, 1.1 V)
+     - 0.984 to 1.018 (least at ff, -40 C, 1.98 V, 1.5 V)
+     - 0.971 to 1.029 (least at tt, -40 C, 1.98 V, 1.1 V)
      - 
    * - ``psrr``
      - at least 30 dB
-     - 39.04 dB (tt, 125 C, 1.62 V, 1.5 V)
-     - 40.00 dB (ff, 125 C, 1.62 V, 1.5 V)
+     - 36.24 dB (ff_high_rc, 125 C, 1.62 V, 1.5 V)
+     - 37.34 dB (ff_high_rc, 125 C, 1.62 V, 1.5 V)
      - 
    * - ``load_regulation``
      - at most 15 mV
-     - 13.80 mV (ss, -40 C, 1.62 V, 1.5 V)
-     - 13.83 mV (ss, -40 C, 1.62 V, 1.5 V)
-     - 
+     - 8.10 mV (ff_high_rc, -40 C, 1.62 V, 1.5 V)
+     - 10.97 mV (ff_high_rc, -40 C, 1.98 V, 1.5 V)
+     - moves 19% of its limit
    * - ``bandwidth``
      - at least 1 MHz
-     - 1.78 MHz (ss, 125 C, 1.62 V, 1.5 V)
-     - 1.56 MHz (ss, 125 C, 1.62 V, 1.5 V)
+     - 1.76 MHz (ff_high_rc, 125 C, 1.62 V, 1.5 V)
+     - 1.54 MHz (ff_high_rc, 125 C, 1.62 V, 1.5 V)
      - moves 22% of its limit
    * - ``stability``
      - at most 3 dB
-     - 1.26 dB (ss, 125 C, 1.62 V, 1.5 V, il -10 uA)
-     - 1.30 dB (ff, 125 C, 1.98 V, 1.1 V, il 0)
+     - 1.34 dB (ss, 125 C, 1.62 V, 1.5 V, il -10 uA)
+     - 1.56 dB (ff, 125 C, 1.98 V, 1.1 V, il 0)
      - 
    * - ``input_current``
      - at most 100 pA
-     - 0.76 pA (ff, 27 C, 1.62 V)
-     - 0.11 pA (ff, 27 C, 1.62 V)
+     - 0.76 pA (ff_high_rc, 27 C, 1.62 V)
+     - 0.11 pA (ff_high_rc, 27 C, 1.8 V)
      - 
-   * - ``area`` (stretch)
-     - at most 10000 um2
-     - 
-     - 39861 um2
-     - missed
 
-One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. The peaking rises by 0.04 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). With the bias rows stacked as the first layout had them, the push rows at the bottom of the banks, it peaked 2.15 dB there. The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 309 mV against 182 mV on the schematic, and it rings for three periods of about 3.5 us before it settles, while the schematic settles in 3 us (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
+Two rows move by more than 10% of their limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. Load regulation rises by 2.9 mV at ``ff_high_rc``, -40 C, and stays 4 mV inside its limit. The share of the wiring in that rise was not traced. The peaking rises by 0.22 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 295 mV against 181 mV on the schematic, and it rings for a few periods before it settles (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
 
 .. figure:: bdfvf_transfer.png
 
-   Output and error against the input at tt, 27 C, 1.8 V, no load, from ``python -m blubuffersizer plots``. The worst error over 1.1 V to 1.5 V is -9.26 mV on the schematic and -9.25 mV on the extracted block, both at 1.5 V.
+   Output and error against the input at tt, 27 C, 1.8 V, no load, from ``python -m blubuffersizer plots``. The worst error over 1.1 V to 1.5 V is -4.05 mV on the schematic and -4.03 mV on the extracted block, both at 1.5 V.
 
 .. figure:: bdfvf_load_step.png
 
-   Load step at tt, 27 C, 1.8 V, Vin = 1.3 V, from ``python -m blubuffersizer plots``. The output moves -7.95 mV (schematic) and -8.06 mV (extracted) 15 us after the step to +10 uA, and -7.94 mV and -7.92 mV at worst over the ramp back.
+   Load step at tt, 27 C, 1.8 V, Vin = 1.3 V, from ``python -m blubuffersizer plots``. The output moves -2.98 mV (schematic) and -3.08 mV (extracted) 15 us after the step to +10 uA, and -2.97 mV and -2.96 mV at worst over the ramp back.
+
+Stretch rows
+------------
+
+The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from the ``signoff run signoff/bdfvf.toml`` that made the table under "Specification".
+
+.. list-table:: Stretch rows on the extracted block
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 27 C, 1.8 V
+     - ss, -40 C, 1.62 V
+     - ff, 125 C, 1.98 V
+     - ff_high_rc, 125 C, 1.98 V
+   * - ``thd`` (%)
+     - at most 0.08
+     - 0.445
+     - 0.700
+     - 0.232
+     - 0.560
+   * - ``input_capacitance`` (fF)
+     - at most 9.3
+     - 1362
+     - 1466
+     - 1196
+     - 1316
+   * - ``noise`` (nV/rtHz)
+     - at most 880
+     - 670
+     - 728
+     - 556
+     - 588
+   * - ``slew_rate`` (V/us, rising)
+     - at least 1.9
+     - 0.466
+     - 0.362
+     - 0.665
+     - 0.412
+   * - falling slope (V/us)
+     - 
+     - 4.79
+     - 6.69
+     - 4.27
+     - 3.54
+   * - ``area`` (um2)
+     - at most 10000
+     - 39861
+     - 
+     - 
+     - 
+
+Four of the five are missed, and each miss is set by a choice that a binding row needs.
+
+- **Distortion.** The second harmonic carries nearly all of it (0.444 % of 0.445 % at tt). A cubic fit of the DC transfer of ``python -m blubuffersizer plots`` (tt, 27 C, 1.8 V) gives 0.021 % at the same 0.4 Vpp, so the distortion at 100 kHz is dynamic. The block charges its load through the push loop of MP3 and discharges it through MN4 at different speeds (the rising and falling slopes above), and the error of the two half-periods differs.
+- **Input capacitance.** The input is the common well of MP1 and MP1C, 38 fingers of 40 um, whose channel and source/drain junctions face the well. The 10 pF load and the follower's bandwidth let the source side follow the input, so the figure (a 1 Mohm source, a time constant of about 1.4 us) is the capacitance that a source sees in the signal band. A 100 kohm source, the value that the paper's 0.93 ns and 9.3 fF imply (section IV), sees the fast capacitance before the output follows: 2.9 pF at tt in one study run on the sizing with MN12 at one unit, not kept in the project. The well's own junction to the substrate adds 0.11 pF. The pair is that wide for its matching (``follower_error_mc``) and its headroom at 11 uA (the core sizing gate).
+- **Slew rate.** The push ceiling m Ib is 18 uA, so 10 pF cannot rise faster than 1.8 V/us even with MP3 at its ceiling at once, and ``w`` reaches that ceiling only through the pole of MP7. Falling slopes are fast because MN4 sinks through the replica loop with no such limit.
+- **Area.** The 10 pF load alone is 5,533 um2 (25 MiM units of 14 um by 14 um in the cell ``bdfvf_load``), and 13 further MiM units (CGI, CYI, CYO, CGG and CD, 2,499 um2 of MiM) fill the rest of the top row. The pair, the mirror, the two bias banks and the four resistor bodies take 6,374 um2 as cells, and the met4 channel, the spacing between modules and the guard ring take the rest of the 227.9 um by 174.9 um box. The MiM density of the kit (2 fF/um2) puts 10 pF at 5,000 um2 of capacitor before any device is drawn.
+
+Noise is met, 670 nV/rtHz at tt and 728 nV/rtHz at worst (ss), against 880 nV/rtHz.
+
+On the schematic (``signoff sim signoff/bdfvf.toml thd cin noise slew --schematic``) the same four corners give 0.18 % to 0.57 % distortion, 912 fF to 1169 fF at the input, 556 nV/rtHz to 727 nV/rtHz of noise and a rising slope of 0.52 V/us to 0.81 V/us. The extraction adds about 0.3 pF at the input, the wiring of ``in`` and of the pair's fingers, and slows the rising slope by a fifth to a third.
+
+The THD and the slope are computed by ``python -m blubuffersizer thd`` and ``slew`` from the waveform that the bench writes (see "Benches"). On the tt waveforms of that run, ngspice's own ``fourier`` over the last period with ten harmonics gave 0.444584 % against 0.444583 %, and ``meas`` of the 10 % and 90 % crossings gave 0.46637 V/us rising and 4.7890 V/us falling against 0.46638 V/us and 4.7900 V/us. The ``cin`` bench was checked with a kit MiM capacitor of 25 um by 25 um in place of the block (``tests/test_waveforms.py``): the difference against a run without it is within 0.6 % of the 1,265 fF of the kit's parameters at tt, and the run without it reads the well junction within 0.1 % of the 112.6 fF that the pd2nw parameters give at 1.3 V.
+
+Crossings
+---------
+
+Once, outside CI, every bench of the block ran at the crossings that the specification's ranges allow and sign-off does not run (``make crossings``, ``signoff sim study/crossings.toml``): fast transistors with high resistance and capacitance (``ff_high_rc``), slow transistors with low resistance and capacitance (``ss_low_rc``), and the skewed ``sf`` and ``fs`` corners with typical passives, each at -40 C and 125 C and at 1.62 V and 1.98 V, on the R/C-extracted block. The row ``input_current`` holds at 27 C only, so its figures come from a second run of the ``dc`` bench at 27 C.
+
+The first of these runs, on the block with MN12 at one whole unit, missed ``load_regulation`` at ``ff_high_rc``: 19.79 mV at -40 C, 1.62 V, Vin = 1.5 V (5 of 32 conditions outside). There the resistor is high and the fast MNR1 takes a low VGS, so Ib and I1 are at their least, and the floor that MN12 sinks from ``g`` is the largest share of the replica current. MP2 carries the floor on top of the current of MP1, and the offset that this makes grows as I1 falls under load. MN12 at a quarter unit (2/16) took the crossing to 10.97 mV, halved the follower error and left the other rows within a few tenths of their figures. The ``ff_high_rc`` corner is now a corner of ``signoff/bdfvf.toml``, so CI holds every row there.
+
+.. list-table:: Worst figure at each crossing, extracted block with MN12 at a quarter unit
+   :header-rows: 1
+
+   * - row
+     - ff_high_rc
+     - ss_low_rc
+     - sf
+     - fs
+   * - ``quiescent_current`` (uA)
+     - 6.91 (125 C, 1.98 V)
+     - 10.19 (125 C, 1.98 V)
+     - 7.60 (125 C, 1.98 V)
+     - 8.94 (125 C, 1.98 V)
+   * - ``follower_error`` (mV)
+     - 6.25 (125 C, 1.62 V)
+     - 4.42 (125 C, 1.62 V)
+     - 5.08 (125 C, 1.98 V)
+     - 5.09 (125 C, 1.62 V)
+   * - ``startup`` (mV)
+     - 6.28 (125 C, 1.62 V, 1.5 V)
+     - 4.41 (125 C, 1.62 V, 1.5 V)
+     - 4.86 (125 C, 1.62 V, 1.5 V)
+     - 5.15 (125 C, 1.62 V, 1.5 V)
+   * - ``startup_bias``
+     - 0.9986 to 1.0076
+     - 0.9947 to 1.0027
+     - 0.9965 to 1.0234
+     - 0.9898 to 1.0150
+   * - ``psrr`` (dB)
+     - 37.34 (125 C, 1.62 V, 1.5 V)
+     - 42.54 (125 C, 1.62 V, 1.5 V)
+     - 39.98 (125 C, 1.62 V, 1.5 V)
+     - 40.17 (125 C, 1.62 V, 1.5 V)
+   * - ``load_regulation`` (mV)
+     - 10.97 (-40 C, 1.98 V, 1.5 V)
+     - 2.76 (-40 C, 1.62 V, 1.5 V)
+     - 5.54 (-40 C, 1.62 V, 1.5 V)
+     - 3.89 (-40 C, 1.62 V, 1.5 V)
+   * - ``bandwidth`` (MHz)
+     - 1.540 (125 C, 1.62 V, 1.5 V)
+     - 2.404 (125 C, 1.62 V, 1.5 V)
+     - 1.790 (125 C, 1.62 V, 1.5 V)
+     - 2.022 (125 C, 1.62 V, 1.5 V)
+   * - ``stability`` (dB)
+     - 1.284 (125 C, 1.62 V, 1.5 V, -10 uA)
+     - 1.556 (125 C, 1.98 V, 1.1 V, 0)
+     - 1.356 (125 C, 1.62 V, 1.5 V, -10 uA)
+     - 1.284 (125 C, 1.62 V, 1.5 V, -10 uA)
+   * - ``input_current`` (pA, 27 C)
+     - 0.109 (1.98 V)
+     - 0.092 (1.62 V)
+     - 0.103 (1.98 V)
+     - 0.095 (1.98 V)
+   * - ``thd`` (%, stretch)
+     - 0.850 (-40 C, 1.62 V)
+     - 0.303 (-40 C, 1.62 V)
+     - 0.633 (-40 C, 1.62 V)
+     - 0.411 (-40 C, 1.62 V)
+   * - ``input_capacitance`` (fF, stretch)
+     - 1481 (-40 C, 1.62 V)
+     - 1259 (125 C, 1.62 V)
+     - 1405 (-40 C, 1.62 V)
+     - 1320 (125 C, 1.62 V)
+   * - ``noise`` (nV/rtHz, stretch)
+     - 781 (-40 C, 1.62 V)
+     - 661 (-40 C, 1.62 V)
+     - 745 (-40 C, 1.62 V)
+     - 701 (-40 C, 1.62 V)
+   * - ``slew_rate`` (V/us, stretch)
+     - 0.301 (-40 C, 1.62 V)
+     - 0.611 (125 C, 1.62 V)
+     - 0.391 (-40 C, 1.62 V)
+     - 0.472 (-40 C, 1.62 V)
+
+Every binding row holds at every crossing but the quiescent current. That row misses everywhere already, and the crossings take it from 9.42 uA (the worst of the signed-off corners) to 10.19 uA at ``ss_low_rc``, 125 C, 1.98 V, where the low resistance of res_xhigh_po raises Ib (7.42 uA at ss with high resistance and capacitance at the same temperature and supply). This figure stands in the reason of its pending row. At 125 C the ``dc`` bench reads 1.24 nA to 1.26 nA into the input at every crossing, nearly all of it the leakage of the MP1 well to the substrate. The row holds the input current at 27 C only, where it is 0.11 pA at worst.
 
 Faults
 ------
@@ -1023,7 +1174,7 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
    * - ``mp2_half_width``
      - MP2 and MP2C, which share diffusion, at 20 um per finger in ``designs/bdfvf.toml``, which the netlist writer and the layout both read
      - ``spec:follower_error``
-     - 137.5 mV to 153.2 mV over the 27 conditions, worst at ff, 27 C, 1.98 V (at most 40 mV)
+     - 132.8 mV to 146.9 mV over the 36 conditions, worst at ff, 27 C, 1.98 V (at most 40 mV)
    * - ``mn4_diode_open_lvs``
      - the strap from MN4C's drain to the mirror's gate line left out of ``blubuffersizer/layout/mirror.py``
      - ``lvs:bdfvf_mirror``
@@ -1035,11 +1186,11 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
    * - ``mn4_diode_open_load``
      - the same patch, the block rebuilt
      - ``spec:load_regulation``
-     - 101.7 mV to 1556 mV over the 54 conditions, worst at tt, -40 C, 1.98 V, Vin = 1.5 V (at most 15 mV)
+     - 102.2 mV to 1557 mV over the 72 conditions, worst at tt, -40 C, 1.98 V, Vin = 1.5 V (at most 15 mV)
    * - ``startup_removed``
      - MPS left out of the reference in ``blubuffersizer/netlist.py``, which the netlist writer and the layout both read
      - ``spec:startup_bias``
-     - 1.5e-5 to 2.9e-3 over the 24 conditions (at least 0.9); the reference stays dead after the ramp
+     - 1.5e-5 to 4.1e-3 over the 32 conditions (at least 0.9); the reference stays dead after the ramp
    * - ``guard_ring_deleted``
      - the guard ring left out of ``blubuffersizer/layout/block.py``
      - ``python -m blubuffersizer ringcheck``
@@ -1052,7 +1203,7 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
 Budget
 ------
 
-Every binding row runs on the R/C extraction of the block, which holds 151 MOS fingers, 42 dummies, 38 MiM units, 4 resistor bodies and 9,868 wiring resistors (``signoff extract signoff/bdfvf.toml bdfvf``). In study runs that are not kept in the project, the first placement of the block, with the pair in 10 um fingers (304 fingers, 14,600 wiring resistors), took more than 5 minutes for one ``load`` run, because every point of its DC sweeps needed dynamic gmin stepping, and with only the central cells extracted a ``load`` run took 164 s to 258 s and a ``startup`` run 46 s to 55 s. The 40 um pair fingers, the sparser ring cuts, the temperature-aware nodesets and the ramp in place of the DC sweep of the ``load`` bench brought one run to the times below. Each is one ngspice run of the deck that signoff wrote for the extracted block, alone on one core (``taskset -c 0``), on the layout with the push rows at the top of the banks.
+Every binding row runs on the R/C extraction of the block, which holds 151 MOS fingers, 46 dummies, 38 MiM units, 4 resistor bodies and 9,836 wiring resistors (``signoff extract signoff/bdfvf.toml bdfvf``). In study runs that are not kept in the project, the first placement of the block, with the pair in 10 um fingers (304 fingers, 14,600 wiring resistors), took more than 5 minutes for one ``load`` run, because every point of its DC sweeps needed dynamic gmin stepping, and with only the central cells extracted a ``load`` run took 164 s to 258 s and a ``startup`` run 46 s to 55 s. The 40 um pair fingers, the sparser ring cuts, the temperature-aware nodesets and the ramp in place of the DC sweep of the ``load`` bench brought one run to the times below. Each is one ngspice run of the deck that signoff wrote for the extracted block, alone on one core (``taskset -c 0``), on the layout with the push rows at the top of the banks.
 
 .. list-table:: One run on the extracted block (s)
    :header-rows: 1
@@ -1066,29 +1217,49 @@ Every binding row runs on the R/C extraction of the block, which holds 151 MOS f
      - 4.61
      - 4.46
      - 4.57
-     - 27, 360 mismatch samples and 27 under ``mp2_half_width``
+     - 36, 360 mismatch samples and 36 under ``mp2_half_width``
    * - ``load``
      - 9.25
      - 9.47
      - 9.80
-     - 54 and 54 under ``mn4_diode_open_load``
+     - 72 and 72 under ``mn4_diode_open_load``
    * - ``startup``
      - 6.04
      - (not a condition of the row)
      - 6.66
-     - 24 and 24 under ``startup_removed``
+     - 32 and 32 under ``startup_removed``
    * - ``ac``
      - 3.02
      - 3.08
      - 2.93
-     - 216 (``bandwidth`` at no load, ``stability`` at three loads)
+     - 288 (``bandwidth`` at no load, ``stability`` at three loads)
    * - ``psrr``
      - 2.16
      - 2.13
      - 2.13
-     - 54
+     - 72
+   * - ``thd``
+     - 
+     - 30.1
+     - 
+     - 4
+   * - ``slew``
+     - 
+     - 20.2
+     - 
+     - 4
+   * - ``cin``
+     - 
+     - 18.0
+     - 
+     - 4
+   * - ``noise``
+     - 
+     - 3.1
+     - 
+     - 4
 
-On the extracted block the rows and faults take about 3,900 core-seconds of ngspice (414 ``dc`` runs at 4.5 s, 108 ``load`` runs at 9.5 s, 48 ``startup`` runs at 6.4 s, 216 ``ac`` runs at 3.0 s and 54 ``psrr`` runs at 2.1 s), and signoff's own start-up, the extraction and the rebuilds of the faults come on top. A ``load`` run under ``mn4_diode_open_load`` is slower than a clean one (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V).
+The first five benches were timed on the layout before MN12 fell to a quarter unit and the four stretch benches on the present one, at tt only. The ``ff_high_rc`` corner adds a third to every row but the mismatch row. On the extracted block the rows and faults take about 5,000 core-seconds of ngspice (432 ``dc`` runs at 4.5 s, 144 ``load`` runs at 9.5 s, 64 ``startup`` runs at 6.4 s, 288 ``ac`` runs at 3.0 s, 72 ``psrr`` runs at 2.1 s and 284 s of stretch runs), and signoff's own start-up, the extraction and the rebuilds of the faults come on top. A ``load`` run under ``mn4_diode_open_load`` is slower than a clean one (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V).
 
 .. list-table:: Step times of ``bash .ci/run`` on a clean clone with an empty HOME (s)
    :header-rows: 1
@@ -1127,7 +1298,7 @@ The benches are plain ngspice decks in ``benches/``. Each instantiates the block
 
 Every bench starts its solutions from ``.nodeset`` estimates of ``out``, ``g``, ``y``, ``w``, ``f``, ``nb``, ``r``, ``d`` and ``e``. The estimates are straight-line fits over temperature to the schematic's operating points at every corner, and a parameter ``tn`` takes the run's temperature through ``alterparam`` and ``reset`` before the first solution. They are needed for two reasons. The voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body, and the extracted block needs dynamic gmin stepping at every operating point without them (in study runs on the first layout, not kept in the project, an ``op`` of the extracted block at ss, -40 C, 1.62 V, Vin = 1.1 V took 14.2 s with estimates of ``r``, ``d`` and ``e`` only and 1.7 s with all of them).
 
-Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-7.92 mV) lies within 0.02 mV of the deviation 15 us after the fast step to +10 uA (-8.04 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``.
+Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``.
 
 .. list-table::
    :header-rows: 1
@@ -1150,8 +1321,24 @@ Under signoff's compatibility mode every point of a DC sweep is a fresh solution
    * - ``startup``
      - operating point, then a transient with ``uic`` in which VDD ramps from 0 V in 10 us, read at 200 us
      - ``error_mv`` (\|Vout - Vin\| at 200 us), ``bias_ratio`` (supply current at 200 us over the operating-point current)
+   * - ``thd``
+     - transient of 70 us with Vin = 1.3 V + 0.2 V sin(2 pi 100 kHz t) and steps of at most 40 ns, the output written by ``wrdata``
+     - ``thd_pct``, from ``python -m blubuffersizer thd`` over the last five periods (the first two settle)
+   * - ``cin``
+     - a 10 mV step at 1 us through 1 Mohm into ``in`` at Vin = 1.3 V, transient to 9 us
+     - ``cin_ff``, the time from the edge to 63.2 % of the step at ``in`` over the resistance
+   * - ``noise``
+     - noise analysis at 1 kHz from ``vin`` to ``out`` at Vin = 1.3 V
+     - ``noise_nv``, the output noise density in nV/rtHz
+   * - ``slew``
+     - Vin steps from 1.1 V to 1.5 V at 2 us and back at 12 us in 1 ns, transient to 22 us, input and output written by ``wrdata``
+     - ``slew_v_us``, the slower of the rising and falling slopes from ``python -m blubuffersizer slew``, with ``rise_v_us`` and ``fall_v_us``
 
 The ``dc`` bench adds the n-well of MP1 to the substrate as the kit's ``sky130_fd_pr__model__parasitic__diode_pd2nw`` with the area and perimeter of the well that ``bdfvf_pair`` draws (1053.2 um2, 135.1 um), because neither the MOS models nor Magic's extraction hold it. It also sets ``gmin`` to 1e-15 S. The default of 1e-12 S sits across every junction of the fingers on that well and adds current at the input that no device passes.
+
+The ``cin`` bench adds the same well junction. Its resistor makes the time constant (about 1.4 us) long against the follower's own response, so the output follows the input and the figure is the capacitance of the signal band, source junctions bootstrapped.
+
+The ``thd`` and ``slew`` benches write their waveforms with ``wrdata`` (``wr_singlescale``, ``wr_vecnames``), and signoff runs the tool on each as the bench's ``post``. ``thd`` resamples the last five periods onto a uniform grid of a whole number of periods and takes the second to the tenth harmonic from one FFT. It refuses a record shorter than one period to settle and five to judge, and steps longer than a twentieth of a period of the tenth harmonic. ``slew`` finds each step of the input at its midpoint, judges each output step from where the input leaves its level to where it leaves it again (so the charge that the input edge couples onto ``out`` counts with the step), and takes the slope between 10 % and 90 % of the step. It refuses an output step smaller than half the input's, an output that moves more than 2 % of its step over the last tenth of the step, and an input that does not step both up and down. A missing, truncated or garbled waveform fails the post, and the run gives no figure.
 
 Retention
 ---------

@@ -108,11 +108,11 @@ Review of steps 3 and 4
      - covered by
    * - S1
      - Iq and the bandwidth both scale with the reference, and the load is larger at cap high with Magic's plates, so a reference that moves 2.25 times cannot give 6 uA at the fast hot end and 1 MHz at the slow cold end.
-     - The bandwidth holds on the extracted block with 1.56 MHz at worst (ss, 125 C, 1.62 V, Vin = 1.5 V). The quiescent current does not hold (9.48 uA at ff, 125 C, 1.98 V on the extracted block), because the Ib that the push ceiling needs sets it.
+     - The bandwidth holds on the extracted block with 1.54 MHz at worst (ff_high_rc, 125 C, 1.62 V, Vin = 1.5 V). The quiescent current does not hold (9.42 uA at ff, 125 C, 1.98 V on the extracted block), because the Ib that the push ceiling needs sets it.
      - bias study in the design document; ``bandwidth`` row on the extracted block in ``signoff run``; ``bdfvf:spec:quiescent_current``
    * - S2
      - MP3 has 0.12 V across it at VDD = 1.62 V and Vin = 1.5 V, so a push sized at saturation cannot source 10 uA there.
-     - The sizing estimates MP3's current at that point from the pfet table (ratios 0.81 to 0.82 of saturation) and sets the ceiling at 18 uA. Load regulation holds on the extracted block with 13.86 mV at ss, -40 C, 1.62 V, Vin = 1.5 V.
+     - The sizing estimates MP3's current at that point from the pfet table (ratios 0.81 to 0.82 of saturation) and sets the ceiling at 18 uA. Load regulation holds on the extracted block with 10.97 mV at ff_high_rc, -40 C, 1.98 V, Vin = 1.5 V, with MN12 at a quarter unit.
      - ``load_regulation`` row on the extracted block in ``signoff run``; notes ``push_*`` in ``designs/bdfvf.toml``
    * - S3
      - If a connection of ``y`` lands on the drain side of MN4C's tie, the MN4 fault leaves the gate line floating and ngspice voids the run, or the cut is rejoined.
@@ -120,7 +120,7 @@ Review of steps 3 and 4
      - ``test_y_leaves_the_mirror_on_the_gate_line_side``; faults ``mn4_diode_open_lvs_block`` and ``mn4_diode_open_load`` in ``signoff run``
    * - S4
      - The ``startup`` row reads only the error after 200 us, which a reference that starts at a few percent of its current still passes.
-     - The ``startup`` bench prints ``bias_ratio``, and the ``startup_bias`` row holds on the extracted block (0.985 to 1.034). The ``startup_removed`` fault, which leaves MPS out of the netlist and the layout, breaks ``startup_bias``.
+     - The ``startup`` bench prints ``bias_ratio``, and the ``startup_bias`` row holds on the extracted block (0.971 to 1.029). The ``startup_removed`` fault, which leaves MPS out of the netlist and the layout, breaks ``startup_bias``.
      - ``startup`` bench and fault ``startup_removed`` in ``signoff run``
    * - S5
      - The run prices come from small schematics, and the extracted block with its faults may not fit 60 minutes on 2 cores.
