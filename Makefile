@@ -17,7 +17,7 @@ $(VENV)/installed: pyproject.toml
 
 build: tables sizing netlists layouts ringcheck
 
-# the block (scheme b) and the other attempts of the bias study from the tables
+# the block (scheme b), the other attempts of the bias study and the neighbours from the tables
 sizing: $(TABLES)
 	$(PYTHON) -m blubuffersizer size --scheme b --out $(DESIGN)
 	$(PYTHON) -m blubuffersizer size --scheme a
@@ -25,9 +25,16 @@ sizing: $(TABLES)
 	$(PYTHON) -m blubuffersizer size --scheme d
 	$(PYTHON) -m blubuffersizer size --scheme d --targets designs/targets/e.toml --out designs/attempts/e.toml
 	$(PYTHON) -m blubuffersizer size --scheme d --targets designs/targets/f.toml --out designs/attempts/f.toml
+	$(PYTHON) -m blubuffersizer size --scheme class_a
+	$(PYTHON) -m blubuffersizer size --scheme sf
+	$(PYTHON) -m blubuffersizer size --scheme dtmos
 
 netlists: $(VENV)/installed sizing
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) netlist
+	$(PYTHON) -m blubuffersizer --design designs/neighbours/class_a.toml netlist
+	$(PYTHON) -m blubuffersizer --design designs/neighbours/sf.toml netlist
+	$(PYTHON) -m blubuffersizer --design designs/neighbours/dtmos.toml netlist
+	$(PYTHON) -m blubuffersizer benches
 
 layouts: $(VENV)/installed sizing
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) layout
@@ -38,7 +45,7 @@ ringcheck: netlists layouts
 
 tables: $(TABLES)
 
-$(TABLES): $(VENV)/installed blubuffersizer/tables.py blubuffersizer/wells.py blubuffersizer/archive.py
+$(TABLES): $(VENV)/installed blubuffersizer/tables.py blubuffersizer/wells.py blubuffersizer/substrate.py blubuffersizer/archive.py
 	$(PYTHON) -m blubuffersizer tables
 
 fit: $(TABLES)

@@ -158,3 +158,66 @@ def build(folder, jobs, error, run_folder=None, log=print, pool_size=None):
     seconds = time.monotonic() - start
     log(f"built {len(jobs)} tables in {seconds:.1f} s on {pool_size} workers")
     return seconds
+
+
+class PerUnitTable:
+    """Figures per um2 and per um of edge against one voltage axis, at one corner and temperature.
+
+    A subclass names its arrays (TABLES), its label (MODEL_KEY holding the model name it
+    expects, MODEL) and its error and noun; every array is checked on loading.
+    """
+
+    TABLES = ()
+    MODEL_KEY = "model"
+    MODEL = ""
+    NOUN = "table"
+    ERROR = ValueError
+
+    def __init__(self, arrays, source=None):
+        self.source = source or self.NOUN
+        error, source = self.ERROR, self.source
+        labels = ("corner", "temp", self.MODEL_KEY)
+        missing = [key for key in ("v",) + self.TABLES + labels if key not in arrays]
+        if missing:
+            raise error(f"{source}: arrays {', '.join(missing)} missing")
+        try:
+            self.v = np.asarray(arrays["v"], dtype=float)
+            for key in self.TABLES:
+                setattr(self, key, np.asarray(arrays[key], dtype=float))
+            temp = np.asarray(arrays["temp"], dtype=float)
+        except (TypeError, ValueError) as problem:
+            raise error(f"{source}: arrays are not numbers ({problem})") from problem
+        if temp.ndim != 0:
+            raise error(f"{source}: temp is not one number")
+        self.temp = float(temp)
+        if self.v.ndim != 1 or self.v.size < 2 or not np.all(np.diff(self.v) > 0):
+            raise error(f"{source}: voltage axis is not an increasing list")
+        for key in self.TABLES:
+            if getattr(self, key).shape != self.v.shape:
+                raise error(f"{source}: {key} has shape {getattr(self, key).shape}, not {self.v.shape}")
+        if not all(np.all(np.isfinite(getattr(self, key))) for key in ("v",) + self.TABLES):
+            raise error(f"{source}: table holds values that are not finite")
+        for key in ("corner", self.MODEL_KEY):
+            value = np.asarray(arrays[key])
+            if value.ndim != 0 or value.dtype.kind != "U":
+                raise error(f"{source}: {key} is not a name")
+            setattr(self, key, str(value))
+        if getattr(self, self.MODEL_KEY) != self.MODEL:
+            raise error(f"{source}: table is of {getattr(self, self.MODEL_KEY)}, not {self.MODEL}")
+
+    @classmethod
+    def write(cls, arrays, path):
+        cls(arrays, path)
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        keys = ("v",) + cls.TABLES + ("corner", "temp", cls.MODEL_KEY)
+        write({key: np.asarray(arrays[key]) for key in keys}, path)
+
+    @classmethod
+    def load(cls, path, corner, temp):
+        if not path.is_file():
+            raise cls.ERROR(f"{path}: {cls.NOUN} is missing; build it with 'python -m blubuffersizer tables'")
+        table = cls(read_arrays(path, cls.ERROR, cls.NOUN), path)
+        if (table.corner, table.temp) != (corner, float(temp)):
+            raise cls.ERROR(f"{path}: holds {table.corner} {table.temp:g} C, not {corner} {float(temp):g} C")
+        return table

@@ -133,9 +133,39 @@ def command_check(args):
     return 0 if verdict else 1
 
 
+def command_size_neighbour(args):
+    from . import design as designs
+    from . import neighbours
+
+    for name in ("ib", "targets"):
+        if getattr(args, name) is not None:
+            raise neighbours.SizingError(f"neighbour {args.scheme} takes no --{name}")
+    out = Path(args.out) if args.out else neighbours.OUTPUTS[args.scheme]
+    writable(out)
+    core = design_of(args, designs.CORE)
+    sizing = neighbours.size(args.scheme, table_folder=args.folder, core=core)
+    print(neighbours.summary(sizing))
+
+    # the sizing must draw its target on an ngspice operating point before it is written
+    with tempfile.TemporaryDirectory(prefix="neighbour.") as scratch:
+        staged = Path(scratch) / out.name
+        staged.write_text(neighbours.text(sizing, f"size --scheme {args.scheme}"))
+        middle = sizing["inputs"][1]
+        current = neighbours.operating_current(staged, middle, Path(scratch) / "op", kit=kit_of(args))
+        miss = neighbours.check_current(current, sizing["target_ua"] * 1e-6)
+        print(f"ngspice at tt, 27 C, 1.8 V, Vin = {middle:g} V: {current * 1e6:.4g} uA ({miss:+.2%} from the target)")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(staged.read_text())
+    print(f"wrote {out}")
+    return 0
+
+
 def command_size(args):
     from . import bdfvf
+    from . import design as designs
 
+    if args.scheme in designs.NEIGHBOURS:
+        return command_size_neighbour(args)
     if args.scheme not in bdfvf.SIZERS:
         raise bdfvf.SizingError(f"unknown bias scheme {args.scheme}; the tool sizes {', '.join(bdfvf.SIZERS)}")
     out = Path(args.out) if args.out else bdfvf.OUTPUTS[args.scheme]
@@ -209,6 +239,15 @@ def command_datasheet(args):
     return 0
 
 
+def command_benches(args):
+    from . import neighbours
+
+    writable(args.folder, folder=True)
+    for path in neighbours.write_benches(args.folder):
+        print(f"wrote {path}")
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
@@ -259,13 +298,16 @@ def parser():
         sizing="designs/core.toml",
         kit=True,
     )
-    size.add_argument("--scheme", default="b", help="bias scheme of the study: a, b, c or d")
+    size.add_argument(
+        "--scheme", default="b", help="bias scheme of the study (a, b, c or d) or neighbour (class_a, sf or dtmos)"
+    )
     size.add_argument("--ib", type=float, help="bias current Ib of scheme b in uA (the sizing's own 1.6 when not given)")
     size.add_argument("--targets", help="named targets of scheme d (designs/targets/d.toml, attempt d, when not given)")
     size.add_argument("--folder", default=tables_folder, help="table folder")
     size.add_argument(
         "--out",
-        help="sizing TOML to write (designs/attempts/SCHEME.toml when not given)",
+        help="sizing TOML to write (designs/attempts/SCHEME.toml, or designs/neighbours/SCHEME.toml for a neighbour,"
+        " when not given)",
     )
 
     writer = command("netlist", "Write the schematic of every cell of a sizing.", command_netlist, sizing="designs/bdfvf.toml")
@@ -351,6 +393,13 @@ def parser():
     slope.add_argument("wave", help="wrdata file written with wr_singlescale and wr_vecnames")
     slope.add_argument("--drive", default="v(in)", help="trace of the input steps")
     slope.add_argument("--trace", default="v(out)", help="trace to judge")
+
+    decks = command(
+        "benches",
+        "Write the dc, psrr and ac benches that compare the block with its neighbours at 1.8 V.",
+        command_benches,
+    )
+    decks.add_argument("--folder", default=str(ROOT / "benches" / "neighbours"), help="folder of the decks")
 
     sheet = command(
         "datasheet",

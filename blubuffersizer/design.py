@@ -8,6 +8,9 @@ from . import ROOT
 DEFAULT = ROOT / "designs" / "bdfvf.toml"
 CORE = ROOT / "designs" / "core.toml"
 
+# schemes of the neighbours of the comparison, biased from an ideal reference current
+NEIGHBOURS = ("class_a", "sf", "dtmos")
+
 
 @dataclass(frozen=True)
 class Device:
@@ -62,12 +65,17 @@ def table(path, data, key, owner=None):
     return row
 
 
+def read_toml(path, error):
+    """The contents of a TOML file, or error naming the file."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as problem:
+        raise error(f"{path}: {problem}") from problem
+
+
 def load(path=DEFAULT):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from error
+    data = read_toml(path, DesignError)
 
     rows = table(path, data, "devices")
     if not rows:
@@ -84,9 +92,22 @@ def load(path=DEFAULT):
     load_cap = {key: size(path, "[load]", row, key) for key in ("w", "l")}
     load_cap["units"] = count(path, "[load]", row, "units")
 
-    row = table(path, data, "iref", "[iref]")
-    iref = {key: size(path, "[iref]", row, key) for key in ("w", "l")}
-    iref["segments"] = count(path, "[iref]", row, "segments", default=1)
+    scheme = data.get("scheme")
+    if scheme is not None and not isinstance(scheme, str):
+        raise DesignError(f"{path}: scheme = {scheme!r} is not a name")
+
+    iref = reference = None
+    if scheme in NEIGHBOURS:
+        row = table(path, data, "reference", "[reference]")
+        reference = {"ua": size(path, "[reference]", row, "ua")}
+        inputs = row.get("inputs")
+        if not isinstance(inputs, list) or len(inputs) != 3:
+            raise DesignError(f"{path}: [reference] inputs must list three input voltages")
+        reference["inputs"] = [size(path, "[reference] inputs", {"input": value}, "input") for value in inputs]
+    else:
+        row = table(path, data, "iref", "[iref]")
+        iref = {key: size(path, "[iref]", row, key) for key in ("w", "l")}
+        iref["segments"] = count(path, "[iref]", row, "segments", default=1)
 
     caps = {}
     rows = data.get("caps", {})
@@ -101,7 +122,4 @@ def load(path=DEFAULT):
             "units": count(path, owner, row, "units"),
         }
 
-    scheme = data.get("scheme")
-    if scheme is not None and not isinstance(scheme, str):
-        raise DesignError(f"{path}: scheme = {scheme!r} is not a name")
-    return {"devices": devices, "load": load_cap, "iref": iref, "caps": caps, "scheme": scheme}
+    return {"devices": devices, "load": load_cap, "iref": iref, "caps": caps, "scheme": scheme, "reference": reference}

@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
@@ -80,10 +79,7 @@ def condition_of(text, where):
 def load_targets(path=TARGETS):
     """The named inputs of the sizing, each checked before any run."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from error
+    data = design.read_toml(path, SizingError)
     found = {}
     for (section, key), kind in FIELDS.items():
         where = f"{path}: {section}.{key}"

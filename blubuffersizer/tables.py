@@ -1,10 +1,12 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
 
-from . import ROOT, archive, netlist, spice, wells
+from . import ROOT, archive, netlist, spice, substrate, wells
 from .archive import read_arrays, write
 
 FOLDER = ROOT / "build" / "tables"
@@ -18,7 +20,7 @@ W_REF = 10.0
 W_BAND = (7.0, 15.0)
 
 # source and drain junctions drawn as the kit's xschem symbols size them
-DIFFUSION = 0.29
+DIFFUSION = netlist.DIFFUSION
 
 VGS_STEP = 0.025
 VDS_STEP = 0.05
@@ -28,8 +30,16 @@ VDS = np.round(np.arange(1, 41) * VDS_STEP, 6)
 QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cbb", "ib")
 OPVARS = {"gm": "gm", "gmb": "gmbs", "gds": "gds", "cgg": "cgg", "cbb": "cbb"}
 
+# the bulk current changes sign near zero bias and grows by decades in forward bias, so
+# it is interpolated as asinh(ib / BULK_SCALE), logarithmic above a few fA
+BULK_SCALE = 1e-15
+
 
 class TableError(RuntimeError):
+    pass
+
+
+class RangeError(TableError):
     pass
 
 
@@ -48,9 +58,13 @@ def vbs_grid(reverse, forward):
 
 # voltages are stored in the n-channel sense: a pfet's VSG, VSD and VSB, so
 # positive VBS is forward bias of the source junction for both kinds
+#
+# A pfet with its bulk on its gate (DTMOS) sits at VSB = VSG. Over 0.1 uA to 1 uA per um
+# and L up to 1 um that is at most 0.98 V (ss, -40 C, L = 1 um, drain at the gate
+# voltage), so the pfet grid runs to 1.1 V of forward bias.
 KINDS = {
     "nfet": Kind("nfet", netlist.NFET, 1, vbs_grid(0.3, 0.3)),
-    "pfet": Kind("pfet", netlist.PFET, -1, vbs_grid(0.3, 0.9)),
+    "pfet": Kind("pfet", netlist.PFET, -1, vbs_grid(0.3, 1.1)),
 }
 
 
@@ -177,8 +191,17 @@ def build(
 
         return wells.table_path("", corner, temp).stem, job
 
+    def substrate_job(corner, temp):
+        def job(run_folder, staging):
+            path = substrate.table_path(staging, corner, temp)
+            substrate.write(substrate.run(corner, temp, run_folder, kit), path)
+            return path
+
+        return substrate.table_path("", corner, temp).stem, job
+
     work = [device_job(*job) for job in jobs(corners, temps)]
     work += [well_job(corner, temp) for corner in corners for temp in temps]
+    work += [substrate_job(corner, temp) for corner in corners for temp in temps]
     return archive.build(folder, work, TableError, run_folder, log, pool_size)
 
 
@@ -240,10 +263,14 @@ class Table:
         if key not in self._interpolators:
             values = self.values[name][index].astype(float)
             # currents and conductances spread over decades in weak inversion
-            logarithmic = bool(np.all(values > 0))
-            grid = np.log(values) if logarithmic else values
+            if np.all(values > 0):
+                grid, scale = np.log(values), "log"
+            elif name == "ib":
+                grid, scale = np.arcsinh(values / BULK_SCALE), "asinh"
+            else:
+                grid, scale = values, "linear"
             function = RegularGridInterpolator(self.axes, grid, bounds_error=True)
-            self._interpolators[key] = (function, logarithmic)
+            self._interpolators[key] = (function, scale)
         return self._interpolators[key]
 
     def at(self, l, w, vgs, vds, vbs, fingers=1):
@@ -258,13 +285,39 @@ class Table:
         for value, axis, name in zip(point, self.axes, ("VBS", "VDS", "VGS")):
             low, high = float(axis[0]), float(axis[-1])
             if not low - 1e-9 <= value <= high + 1e-9:
-                raise TableError(
+                raise RangeError(
                     f"{name} = {value:g} V ({self.kind} sense) is outside the table, {low:g} V to {high:g} V"
                 )
         clipped = tuple(min(max(value, float(axis[0])), float(axis[-1])) for value, axis in zip(point, self.axes))
         result = {}
         for name in QUANTITIES:
-            function, logarithmic = self.interpolator(index, name)
+            function, scale = self.interpolator(index, name)
             value = float(function(clipped))
-            result[name] = float(np.exp(value) if logarithmic else value) * w * fingers / self.w_ref
+            if scale == "log":
+                value = np.exp(value)
+            elif scale == "asinh":
+                value = np.sinh(value) * BULK_SCALE
+            result[name] = float(value) * w * fingers / self.w_ref
         return result
+
+    def dtmos_vsg(self, l, w, current, vsd=None, vin=0.0, fingers=1):
+        """VSG at which pfet fingers with their bulk on their gate draw current at their drain.
+
+        The drain sits vsd below the source, or on vss with the gate at vin when vsd is None,
+        as in a source follower (VSD = vin + VSG).
+        """
+        if self.kind != "pfet":
+            raise TableError(f"a DTMOS point is a pfet's, not an {self.kind}'s")
+        vbs, vds, vgs = self.axes
+        low = max(float(vgs[0]), float(vbs[0]), float(vds[0]) - vin if vsd is None else 0.0)
+        high = min(float(vgs[-1]), float(vbs[-1]), float(vds[-1]) - vin if vsd is None else math.inf)
+
+        def excess(vsg):
+            drain = vin + vsg if vsd is None else vsd
+            return self.at(l, w, -vsg, -drain, -vsg, fingers)["id"] - current
+
+        if excess(low) > 0:
+            raise RangeError(f"{current * 1e6:.4g} uA flows below VSG = {low:g} V, the low edge of the table")
+        if excess(high) < 0:
+            raise RangeError(f"{current * 1e6:.4g} uA needs more than {high:g} V of forward bulk bias, past the table")
+        return brentq(excess, low, high, xtol=1e-6)

@@ -16,6 +16,9 @@ CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
 
 # well voltage against the substrate, V, negative in forward bias
+#
+# A DTMOS well sits at the follower's input, which never falls below vss, so it is never
+# forward biased against the substrate and needs no more forward range than the others.
 SWEEP = (-0.3, 2.0, 0.05)
 
 # (area um2, perimeter um) of the two diodes the per-unit values are solved from
@@ -106,53 +109,12 @@ def run(corner, temp, folder, kit=None):
     }
 
 
-def write(arrays, path):
-    Junction(arrays, path)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    archive.write({key: np.asarray(arrays[key]) for key in ("v",) + TABLES + LABELS}, path)
+class Junction(archive.PerUnitTable):
+    TABLES = TABLES
+    MODEL = MODEL
+    NOUN = "junction table"
+    ERROR = WellError
 
-
-def load(folder, corner, temp):
-    path = table_path(folder, corner, temp)
-    if not path.is_file():
-        raise WellError(f"{path}: junction table is missing")
-    junction = Junction(archive.read_arrays(path, WellError, "junction table"), path)
-    if (junction.corner, junction.temp) != (corner, float(temp)):
-        raise WellError(f"{path}: holds {junction.corner} {junction.temp:g} C, not {corner} {temp:g} C")
-    return junction
-
-
-class Junction:
-    def __init__(self, arrays, source="junction table"):
-        self.source = source
-        missing = [key for key in ("v",) + TABLES + LABELS if key not in arrays]
-        if missing:
-            raise WellError(f"{source}: arrays {', '.join(missing)} missing")
-        try:
-            self.v = np.asarray(arrays["v"], dtype=float)
-            for key in TABLES:
-                setattr(self, key, np.asarray(arrays[key], dtype=float))
-            temp = np.asarray(arrays["temp"], dtype=float)
-        except (TypeError, ValueError) as error:
-            raise WellError(f"{source}: arrays are not numbers ({error})") from error
-        if temp.ndim != 0:
-            raise WellError(f"{source}: temp is not one number")
-        self.temp = float(temp)
-        if self.v.ndim != 1 or self.v.size < 2 or not np.all(np.diff(self.v) > 0):
-            raise WellError(f"{source}: voltage axis is not an increasing list")
-        for key in TABLES:
-            if getattr(self, key).shape != self.v.shape:
-                raise WellError(f"{source}: {key} has shape {getattr(self, key).shape}, not {self.v.shape}")
-        if not all(np.all(np.isfinite(getattr(self, key))) for key in ("v",) + TABLES):
-            raise WellError(f"{source}: table holds values that are not finite")
-        for key in ("corner", "model"):
-            value = np.asarray(arrays[key])
-            if value.ndim != 0 or value.dtype.kind != "U":
-                raise WellError(f"{source}: {key} is not a name")
-            setattr(self, key, str(value))
-        if self.model != MODEL:
-            raise WellError(f"{source}: table is of {self.model}, not {MODEL}")
 
     def at(self, area_um2, perimeter_um, v):
         """Current into the well, A, and its capacitance, F, at well voltage v against the substrate."""
@@ -171,6 +133,14 @@ class Junction:
         if voltage.ndim == 0:
             return float(current), float(capacitance)
         return current, capacitance
+
+
+def write(arrays, path):
+    Junction.write(arrays, path)
+
+
+def load(folder, corner, temp):
+    return Junction.load(table_path(folder, corner, temp), corner, temp)
 
 
 def outline(polygon):

@@ -58,8 +58,8 @@ Plan review
    * - O5
      - The DTMOS neighbour sits at VBS near -0.8 V, outside the tables, and its well junction feeds the input.
      - medium
-     - Tables extend to 0.9 V of forward bias for pfet_01v8 and store the bulk terminal current, and the comparison reports input current.
-     - ``tests/test_tables.py`` (table edges); the comparison is not built yet (``unbuilt:neighbours:comparison``)
+     - The pfet tables extend to 1.1 V of forward bias, 0.12 V past the highest DTMOS point of any corner, temperature and length up to 1 um (0.976 V at ss, -40 C), and store the bulk terminal current on a scale that keeps its sign. A substrate table of the kit's vertical pnp sits beside them. The agreement check holds a DTMOS finger at tt, 27 C (ID, gm, gmb and bulk current within 3.4 %, the pnp current within 1 %). The DTMOS sizing predicts its input current from the tables (1.233 nA against 1.247 nA from ngspice at tt, 27 C, and 120.6 nA against 122.7 nA at ss, 125 C), and the comparison reports input current beside offset, PSRR and bandwidth.
+     - ``tests/test_tables.py`` (table range at the DTMOS point), ``tests/test_substrate.py``, ``tests/test_agreement.py``; ``python -m blubuffersizer check``; the neighbours' stretch rows in ``signoff run signoff/bdfvf.toml``
    * - B4
      - The runs of every row do not fit 60 minutes on two cores.
      - medium
@@ -146,3 +146,7 @@ Review of attempt d
      - k at fixed supply is 1.32, an Ib that moves 5 % with the supply gives 1.38, and a start-up that switches off made the cell cycle after a supply ramp.
      - Scheme d starts the reference with a sink at ``e`` fed by a leak that never switches off, and cascodes MN10. Ib moves 0.12 % at most from 1.62 V to 1.98 V over the grid, and k fell from 1.545 to 1.281 at ff, 125 C (1.382 for the greatest Ib at 1.98 V over the least at 1.62 V). Attempts d and f met the quiescent current on their extraction (5.24 uA and 5.44 uA), and d, e and f each missed another row, so the block stays scheme b with ``bdfvf:spec:quiescent_current`` open. With a 1 ms ramp the extracted attempt f started at all 24 conditions.
      - ``test_reference_moves_little_with_the_supply``, ``test_predicted_quiescent_current_against_the_dc_bench``; bias study and "Start-up with a slow ramp" in the design document; ``bdfvf:spec:quiescent_current``
+   * - R4
+     - A pfet follower's output is Vin + VSG, 1.72 V to 2.27 V at Vin = 1.3 V, so two of the three neighbours cannot be sized at the block's matching point, and at ss, -40 C the plain one follows no input from 1.1 V to 1.5 V.
+     - The pfet followers are sized and judged over their own range: the highest input keeps the output 0.15 V below VDD where VSG is largest (ss, -40 C), and the three inputs span 0.4 V below it (0.49 V to 0.89 V for the plain follower, 0.69 V to 1.09 V for the DTMOS one). Their current is matched at the middle input within 0.1 % on an ngspice operating point, and the comparison table says that neither follows 1.1 V to 1.5 V.
+     - ``test_the_follower_range_keeps_its_headroom`` and ``test_each_sizing_draws_its_target_on_an_ngspice_operating_point`` in ``tests/test_neighbours.py``; the neighbours' stretch rows in ``signoff run signoff/bdfvf.toml``; the comparison in the neighbours document

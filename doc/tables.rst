@@ -24,15 +24,15 @@ Each table holds one device type at one corner (tt, ss, ff from the kit's ``.lib
      - -0.3 V to +0.3 V
      - 50 mV
    * - VBS, pfet_01v8
-     - -0.3 V to +0.9 V
+     - -0.3 V to +1.1 V
      - 50 mV
    * - L
      - 0.15, 0.2, 0.25, 0.3, 0.35, 0.5, 0.6, 0.75, 1, 1.5, 2, 3, 4, 6 and 8 um
      -
 
-Every point stores ID, gm, gmb, gds, cgg, cbb and the bulk terminal current of one 10 um finger. ID and the bulk current are read from 0 V sources in series with the drain and the bulk, and the rest are the model's operating-point values. The source and drain junctions are 0.29 um long, as the kit's xschem symbols size them, so the bulk current includes a forward-biased source junction. The pfet table reaches 0.9 V of forward bias for the DTMOS neighbour.
+Every point stores ID, gm, gmb, gds, cgg, cbb and the bulk terminal current of one 10 um finger. ID and the bulk current are read from 0 V sources in series with the drain and the bulk, and the rest are the model's operating-point values. The source and drain junctions are 0.29 um long, as the kit's xschem symbols size them, so the bulk current includes a forward-biased source junction. The pfet table reaches 1.1 V of forward bias for the DTMOS neighbour, whose bulk sits on its gate: the highest DTMOS point of a 10 um finger of L up to 1 um at 0.1 uA/um to 1 uA/um is VSG = 0.976 V (ss, -40 C, L = 1 um, 1 uA/um), and ``test_built_tables_hold_the_dtmos_point`` keeps 0.1 V of margin to the edge at every corner and temperature. One such point, 0.1 uA/um in a 10/0.15 finger with 1.83 V across it at ff, 125 C, needs VSG below 0 V, where the VGS axis ends, and stays a listed miss of the tests. The neighbours' follower runs at 0.56 uA/um.
 
-A query must name a tabled L and a finger width from 7 um to 15 um. Results scale with the finger width and the number of fingers. The kit bins both models in width, and the widest bin starts at 7 um. Narrower fingers fall into other bins, where the threshold moves with width: at L = 1 um and VSG = 0.5 V, ngspice gives a 1 um pfet finger about twelve times the current that the 10 um table scaled to 1 um predicts (``test_narrow_pfet_fingers_leave_the_scaling``). Inside the band the scaled table stays within 10% of ngspice at L = 1 um and VGS of 0.5 V and 0.9 V, which ``test_width_scaling_at_the_band_edges`` checks at both edges. Between grid points the table is interpolated linearly, in the logarithm for every quantity that is positive over the whole table, because ID, gm and gmb spread over decades in weak inversion. A point outside the axes raises an error and is never extrapolated.
+A query must name a tabled L and a finger width from 7 um to 15 um. Results scale with the finger width and the number of fingers. The kit bins both models in width, and the widest bin starts at 7 um. Narrower fingers fall into other bins, where the threshold moves with width: at L = 1 um and VSG = 0.5 V, ngspice gives a 1 um pfet finger about twelve times the current that the 10 um table scaled to 1 um predicts (``test_narrow_pfet_fingers_leave_the_scaling``). Inside the band the scaled table stays within 10% of ngspice at L = 1 um and VGS of 0.5 V and 0.9 V, which ``test_width_scaling_at_the_band_edges`` checks at both edges. Between grid points the table is interpolated linearly, in the logarithm for every quantity that is positive over the whole table, because ID, gm and gmb spread over decades in weak inversion. The bulk current changes sign near zero bias, so it is interpolated in asinh(I / 1 fA), which keeps decades apart on both sides (linear interpolation put it 20 % high at the DTMOS point of the agreement check). A point outside the axes raises an error and is never extrapolated.
 
 One gm of each type is compared with the finite difference of ID from two ngspice operating points 10 mV apart (``test_gm_against_two_operating_points``, 10/0.25 at 0.9 V of gate and drain, within 2%).
 
@@ -88,6 +88,13 @@ Each n-well of ``bdfvf_pair`` is 1053.2 um2 with a perimeter of 135.1 um. The pr
      - 92.4
 
 The input current row holds at 27 C, where the well leaks a few fA. Note that at 125 C the same well leaks about 0.5 nA, and that its capacitance alone is ten times the 9.3 fF of the input capacitance stretch row.
+
+Substrate tables
+----------------
+
+A pfet's p+ source, its n-well and the p-substrate form a vertical pnp, which the MOS model does not hold. When the source-to-well junction is forward biased, as in the DTMOS follower, the pnp carries current from the source into the substrate. The kit gives the device only as two fixed cells, ``sky130_fd_pr__pnp_05v5_W0p68L0p68`` and ``sky130_fd_pr__pnp_05v5_W3p40L3p40`` (square emitters of 0.68 um and 3.4 um), so the collector current per um2 and per um of emitter edge is solved from the two at every emitter-base voltage from 0 V to 1.1 V in 10 mV steps, as for the well diode. The collector is held on the base, so the well's own leakage stays in the junction tables. The large cell carries 5.6 to 10 times the current of the small one from 0.1 V to 0.7 V against an area ratio of 25, so neither term can be dropped. Above about 0.8 V both cells are in high injection and the split only interpolates between the two drawn emitters. The kit scales the saturation current with the p+ sheet resistance, so each corner takes the resistor corner that the specification pairs with it. A Gummel-Poon hand calculation from the model's parameters at 0.5 V, tt, 27 C agrees with the table within 0.03 % for both cells (``tests/test_substrate.py``).
+
+An n-well at the input of a DTMOS follower sits at the input voltage, which never falls below ``vss``, so the well never forward-biases against the substrate and the junction tables need no forward range past 0.3 V.
 
 Bulk transconductance fit
 -------------------------
@@ -189,7 +196,7 @@ From L = 0.5 um up the fit error is at most 1.3%. Short devices fit worse, up to
 Agreement with ngspice
 ----------------------
 
-``python -m blubuffersizer check`` (``make check``) compares the tables with ngspice at tt, 27 C. The core of ``designs/core.toml`` (MP1 to MN5C, fed by 2 uA into ``out`` at Vin = 1.3 V) is solved in one operating point, and ID, gm and gmb of every device are predicted from the tables at its terminal voltages. VBS of MP1 is near zero there, where a sign error in the bulk axis would not show, so MP1 is also held at its own VGS and VDS with VBS at -0.2 V, -0.1 V, +0.1 V and +0.2 V. Every figure must lie within 20% of ngspice, and the command ends with ``AGREEMENT PASS`` or ``AGREEMENT FAIL``.
+``python -m blubuffersizer check`` (``make check``) compares the tables with ngspice at tt, 27 C. The core of ``designs/core.toml`` (MP1 to MN5C, fed by 2 uA into ``out`` at Vin = 1.3 V) is solved in one operating point, and ID, gm and gmb of every device are predicted from the tables at its terminal voltages. VBS of MP1 is near zero there, where a sign error in the bulk axis would not show, so MP1 is also held at its own VGS and VDS with VBS at -0.2 V, -0.1 V, +0.1 V and +0.2 V. A DTMOS finger (10/0.2, gate and well at 1.0 V, 4.5 uA into its source) and the two pnp cells at its emitter-base voltage are solved in the same run. Every figure must lie within 20% of ngspice, and the command ends with ``AGREEMENT PASS`` or ``AGREEMENT FAIL``.
 
 .. list-table:: Largest error per device, from ``python -m blubuffersizer check``
    :header-rows: 1
@@ -212,5 +219,11 @@ Agreement with ngspice
    * - MP1 held
      - -0.2, -0.1, +0.1, +0.2
      - 1.3
+   * - DTMOS finger, 10/0.2 at 4.5 uA (ID, gm, gmb, bulk current)
+     - +0.583
+     - 3.4
+   * - pnp cells at the same emitter-base voltage (current into the substrate)
+     - +0.583
+     - 1.0
 
-The largest errors fall on MN4 and MN5, whose drains sit at 88 mV, between the first two points of the VDS axis. The fault ``vbs_sign_flip`` (``tests/faults/vbs_sign_flip.patch``) flips the sign of VBS in the table query. In ``signoff run`` it put 24 of the 36 figures outside 20%, the worst being gmb of MP1 at +0.2 V at about eleven times the ngspice value.
+The largest errors fall on MN4 and MN5, whose drains sit at 88 mV, between the first two points of the VDS axis. The fault ``vbs_sign_flip`` (``tests/faults/vbs_sign_flip.patch``) flips the sign of VBS in the table query. In ``signoff run`` on the core alone it put 24 of the 36 figures outside 20%, the worst being gmb of MP1 at +0.2 V at about eleven times the ngspice value. With the DTMOS rows, a patched copy put 28 of the 42 figures outside 20%, the worst being the DTMOS point, which the flipped bulk axis puts off the table.

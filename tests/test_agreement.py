@@ -35,6 +35,32 @@ def test_report_fails_on_one_figure_past_the_tolerance():
     assert verdict and text.splitlines()[-1].startswith("AGREEMENT PASS")
 
 
+def test_row_off_the_table_fails():
+    off = row(1.0, math.nan, "dtmos", "ib")
+    assert off.error == math.inf and not agreement.passes(off)
+    text, verdict = agreement.report([row(1.0, 1.05), off])
+    assert not verdict
+    assert "off table" in text
+    assert text.splitlines()[-1] == "AGREEMENT FAIL: 1 of 2 figures outside 20%, worst dtmos ib (core) off the table"
+
+
+class Outside:
+    def at(self, *args):
+        raise tables.RangeError("VBS = -0.6 V (pfet sense) is outside the table, -0.3 V to 1.1 V")
+
+
+class Unknown:
+    def at(self, *args):
+        raise tables.TableError("L = 0.17 um is not in the pfet table")
+
+
+def test_point_off_the_table_predicts_nothing():
+    found = agreement.predict(Outside(), 0.2, 10.0, -0.6, -1.6, -0.6)
+    assert set(found) == set(tables.QUANTITIES) and all(math.isnan(value) for value in found.values())
+    with pytest.raises(tables.TableError, match="not in the pfet table"):
+        agreement.predict(Unknown(), 0.17, 10.0, -0.6, -1.6, -0.6)
+
+
 def test_empty_comparison_fails():
     with pytest.raises(agreement.AgreementError):
         agreement.worst([])
@@ -53,6 +79,17 @@ def test_core_and_bulk_driven_mp1_agree_with_ngspice(tt_tables, tmp_path):
     current = {item.vbs: item.simulated for item in rows if item.case.startswith("bulk") and item.figure == "id"}
     assert current[-0.2] > current[-0.1] > current[0.1] > current[0.2]
 
+    # the DTMOS finger's source junction is forward biased by more than half a volt
+    dtmos = {(item.device, item.figure): item for item in rows if item.case == "dtmos"}
+    expected = [("dtmos", figure) for figure in ("id", "gm", "gmb", "ib")] + [("q0.68", "isub"), ("q3.4", "isub")]
+    assert sorted(dtmos) == sorted(expected)
+    point = dtmos[("dtmos", "id")]
+    assert point.vbs == pytest.approx(point.vgs) and point.vbs < -0.5
+    assert point.simulated == pytest.approx(agreement.DTMOS_CURRENT, rel=0.1)
+    assert 0 < dtmos[("dtmos", "ib")].simulated < 0.1 * point.simulated
+    assert dtmos[("q3.4", "isub")].simulated > dtmos[("q0.68", "isub")].simulated > 0
+    assert "dtmos        dtmos" in text and "isub" in text
+
 
 def test_check_command_without_tables_fails(tmp_path, capsys):
     assert cli.main(["check", "--folder", str(tmp_path / "none"), "--run-folder", str(tmp_path / "run")]) == 2
@@ -69,6 +106,17 @@ def test_check_command_with_a_garbled_table_fails(tt_tables, tmp_path, capsys):
     assert cli.main(["check", "--folder", str(folder), "--run-folder", str(tmp_path / "run")]) == 2
     captured = capsys.readouterr()
     assert "unreadable" in captured.err and captured.out == ""
+
+
+def test_check_command_without_the_substrate_table_fails(tt_tables, tmp_path, capsys):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for kind in tables.KINDS:
+        tables.path_of(folder, kind, "tt", 27).symlink_to(tables.path_of(tt_tables, kind, "tt", 27))
+    assert cli.main(["check", "--folder", str(folder), "--run-folder", str(tmp_path / "run")]) == 2
+    captured = capsys.readouterr()
+    assert "substrate_tt_27.npz: substrate table is missing" in captured.err and captured.out == ""
+    assert not (tmp_path / "run").exists()
 
 
 def test_check_command_without_ngspice_fails(tt_tables, tmp_path, monkeypatch, capsys):

@@ -90,6 +90,7 @@ def agreement_runs(monkeypatch):
         return []
 
     monkeypatch.setattr(agreement.tables, "load", lambda *args: None)
+    monkeypatch.setattr(agreement.substrate, "load", lambda *args: None)
     monkeypatch.setattr(agreement, "simulate_core", lambda *args: {})
     monkeypatch.setattr(agreement, "core_rows", lambda *args: [])
     monkeypatch.setattr(agreement, "bulk_rows", bulk_rows)

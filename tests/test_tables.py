@@ -1,4 +1,5 @@
 import ast
+import functools
 import os
 import re
 import subprocess
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from blubuffersizer import ROOT, archive, cli, netlist, spice, tables, wells
+from blubuffersizer import ROOT, archive, cli, netlist, spice, substrate, tables, wells
 
 
 @pytest.fixture(scope="module")
@@ -31,9 +32,66 @@ def grid_value(table, name, l, vgs, vds, vbs):
 
 def test_axes_cover_the_supply_and_the_forward_range(pfet, nfet):
     assert nfet.axes[0][0] == pytest.approx(-0.3) and nfet.axes[0][-1] == pytest.approx(0.3)
-    assert pfet.axes[0][0] == pytest.approx(-0.3) and pfet.axes[0][-1] == pytest.approx(0.9)
+    assert pfet.axes[0][0] == pytest.approx(-0.3) and pfet.axes[0][-1] == pytest.approx(1.1)
     for table in (pfet, nfet):
         assert table.axes[2][-1] >= 1.98 and table.axes[1][-1] >= 1.98
+
+
+# lengths a DTMOS follower can use; at 1 um its source junction already passes several
+# times its channel current at 27 C
+FOLLOWER_LENGTHS = (0.15, 0.2, 0.25, 0.3, 0.35, 0.5, 0.6, 0.75, 1.0)
+FOLLOWER_DENSITIES = (0.1e-6, 1e-6)
+FORWARD_MARGIN = 0.1
+
+# highest follower output, 0.15 V under the 1.98 V supply
+TOP = 1.83
+
+
+@functools.lru_cache(maxsize=1)
+def built_pfet(corner, temp):
+    """pfet table of the project's own build, as 'python -m blubuffersizer tables' leaves it."""
+    return tables.load("pfet", corner, temp)
+
+
+def dtmos_cases():
+    for corner in tables.CORNERS:
+        for temp in tables.TEMPS:
+            for drain in ("gate", TOP):
+                for l in FOLLOWER_LENGTHS:
+                    marks = []
+                    if (corner, temp, drain, l) == ("ff", 125, TOP, 0.15):
+                        marks = pytest.mark.xfail(
+                            strict=True,
+                            raises=tables.RangeError,
+                            reason="the finger leaks 0.1 uA/um below VSG = 0 V, where the VGS axis ends",
+                        )
+                    yield pytest.param(corner, temp, drain, l, marks=marks, id=f"{corner}-{temp}-{drain}-{l:g}")
+
+
+@pytest.mark.parametrize("corner, temp, drain, l", list(dtmos_cases()))
+def test_built_tables_hold_the_dtmos_point(corner, temp, drain, l):
+    table = built_pfet(corner, temp)
+    edge = float(table.axes[0][-1])
+
+    # the drain at the gate voltage (input at vss) asks for the most forward bias
+    vsd = None if drain == "gate" else drain
+    for density in FOLLOWER_DENSITIES:
+        vsg = table.dtmos_vsg(l, tables.W_REF, density * tables.W_REF, vsd)
+        assert vsg + FORWARD_MARGIN <= edge, (density, vsg)
+        found = table.at(l, tables.W_REF, -vsg, -(vsg if vsd is None else vsd), -vsg)
+        assert found["id"] == pytest.approx(density * tables.W_REF, rel=1e-4)
+
+
+def test_dtmos_point_past_the_table_fails(pfet):
+    with pytest.raises(tables.RangeError, match="forward bulk bias"):
+        pfet.dtmos_vsg(1.0, tables.W_REF, 1e-3)
+    with pytest.raises(tables.RangeError, match="below VSG"):
+        pfet.dtmos_vsg(0.25, tables.W_REF, 1e-12, vsd=1.8)
+
+
+def test_dtmos_point_is_a_pfet_point(nfet):
+    with pytest.raises(tables.TableError, match="pfet"):
+        nfet.dtmos_vsg(1.0, tables.W_REF, 1e-6)
 
 
 def test_grid_point_returns_the_stored_value_scaled_by_width(nfet):
@@ -59,7 +117,7 @@ def test_pfet_is_queried_with_its_own_signs(pfet):
         ("nfet", (0.0, 0.6, 0.0), (-0.001, 0.6, 0.0)),
         ("nfet", (0.6, 0.6, 0.3), (0.6, 0.6, 0.301)),
         ("nfet", (0.6, 0.6, -0.3), (0.6, 0.6, -0.301)),
-        ("pfet", (-0.9, -0.9, -0.9), (-0.9, -0.9, -0.901)),
+        ("pfet", (-0.9, -0.9, -1.1), (-0.9, -0.9, -1.101)),
         ("pfet", (-0.9, -0.9, 0.3), (-0.9, -0.9, 0.301)),
         ("pfet", (-2.0, -0.9, 0.0), (-2.001, -0.9, 0.0)),
     ],
@@ -67,7 +125,7 @@ def test_pfet_is_queried_with_its_own_signs(pfet):
 def test_just_past_each_table_edge(pfet, nfet, kind, inside, outside):
     table = pfet if kind == "pfet" else nfet
     table.at(1.0, 10.0, *inside)
-    with pytest.raises(tables.TableError, match="outside the table"):
+    with pytest.raises(tables.RangeError, match="outside the table"):
         table.at(1.0, 10.0, *outside)
 
 
@@ -228,10 +286,23 @@ def staged_well(corner, temp, folder, kit=None):
     return arrays
 
 
+def staged_substrate(corner, temp, folder, kit=None):
+    arrays = {key: np.zeros(2) for key in substrate.TABLES}
+    arrays.update(
+        v=np.array([0.0, 1.0]), corner=np.array(corner), temp=np.array(float(temp)), models=np.array(" ".join(substrate.CELLS))
+    )
+    return arrays
+
+
+def stage_junctions(monkeypatch):
+    monkeypatch.setattr(wells, "run", staged_well)
+    monkeypatch.setattr(substrate, "run", staged_substrate)
+
+
 @pytest.fixture
 def staged(monkeypatch):
     monkeypatch.setattr(tables, "run", staged_run)
-    monkeypatch.setattr(wells, "run", staged_well)
+    stage_junctions(monkeypatch)
 
 
 def earlier_folder(tmp_path):
@@ -256,7 +327,8 @@ def test_partial_build_keeps_other_tables_and_files(staged, tmp_path):
         os.utime(path, (past, past))
 
     tables.build(folder, corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
-    names = ["earlier.npz", "nfet_ss_27.npz", "nfet_tt_27.npz", "notes.txt", "pfet_tt_27.npz", "wells_tt_27.npz"]
+    names = ["earlier.npz", "nfet_ss_27.npz", "nfet_tt_27.npz", "notes.txt", "pfet_tt_27.npz"]
+    names += ["substrate_tt_27.npz", "wells_tt_27.npz"]
     assert sorted(path.name for path in folder.iterdir()) == names
     assert kept.read_bytes() == b"ss table"
     assert (folder / "earlier.npz").read_text() == "kept" and (folder / "notes.txt").read_text() == "notes"
@@ -265,6 +337,7 @@ def test_partial_build_keeps_other_tables_and_files(staged, tmp_path):
     assert rebuilt.stat().st_mtime > past + 60
     assert str(tables.read_arrays(rebuilt, tables.TableError)["kind"]) == "nfet"
     assert wells.load(folder, "tt", 27).corner == "tt"
+    assert substrate.load(folder, "tt", 27).corner == "tt"
 
 
 def test_successful_build_removes_its_run_folders(monkeypatch, tmp_path):
@@ -275,7 +348,7 @@ def test_successful_build_removes_its_run_folders(monkeypatch, tmp_path):
         return staged_run(kind, corner, temp, run_folder, lengths, kit)
 
     monkeypatch.setattr(tables, "run", recording)
-    monkeypatch.setattr(wells, "run", staged_well)
+    stage_junctions(monkeypatch)
     tables.build(tmp_path / "tables", corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
     assert sorted(used) == [tmp_path / "tables-runs" / name for name in ("nfet_tt_27", "pfet_tt_27")]
     assert [path.name for path in tmp_path.iterdir()] == ["tables"]
@@ -292,7 +365,7 @@ def test_run_folder_is_chosen_and_kept_when_it_existed(monkeypatch, tmp_path):
         return staged_run(kind, corner, temp, run_folder, lengths, kit)
 
     monkeypatch.setattr(tables, "run", recording)
-    monkeypatch.setattr(wells, "run", staged_well)
+    stage_junctions(monkeypatch)
     tables.build(tmp_path / "tables", corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None, run_folder=runs)
     assert sorted(used) == [runs / "nfet_tt_27", runs / "pfet_tt_27"]
     assert [path.name for path in runs.iterdir()] == ["other"]
@@ -311,7 +384,7 @@ def test_failed_run_leaves_the_folder_and_its_log(monkeypatch, tmp_path):
         raise spice.SpiceError("ngspice failed: Warning: singular matrix:  check node b")
 
     monkeypatch.setattr(tables, "run", failing)
-    monkeypatch.setattr(wells, "run", staged_well)
+    stage_junctions(monkeypatch)
     with pytest.raises(tables.TableError) as caught:
         tables.build(folder, corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
     message = str(caught.value)
@@ -339,7 +412,7 @@ def test_failed_ngspice_run_names_its_log(monkeypatch, tmp_path, element, failur
         return staged_run(kind, corner, temp, run_folder, lengths, kit)
 
     monkeypatch.setattr(tables, "run", failing)
-    monkeypatch.setattr(wells, "run", staged_well)
+    stage_junctions(monkeypatch)
     with pytest.raises(tables.TableError) as caught:
         tables.build(folder, corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
     message = str(caught.value)
@@ -360,7 +433,7 @@ def test_failure_without_a_log_leaves_nothing(monkeypatch, tmp_path):
         return staged_run(kind, corner, temp, run_folder, lengths, kit)
 
     monkeypatch.setattr(tables, "run", failing)
-    monkeypatch.setattr(wells, "run", staged_well)
+    stage_junctions(monkeypatch)
     with pytest.raises(tables.TableError, match=r"^pfet_tt_27: ngspice is not on PATH$"):
         tables.build(folder, corners=("tt",), temps=(27,), lengths=(1.0,), log=lambda line: None)
     assert contents(folder) == before
@@ -375,7 +448,7 @@ def test_corner_and_temperature_given_twice_run_once(monkeypatch, tmp_path):
         return staged_run(kind, corner, temp, run_folder, lengths, kit)
 
     monkeypatch.setattr(tables, "run", recording)
-    monkeypatch.setattr(wells, "run", staged_well)
+    stage_junctions(monkeypatch)
     tables.build(tmp_path / "tables", corners=("tt", "tt"), temps=(27, 27.0), lengths=(1.0,), log=lambda line: None)
     assert sorted(used) == ["nfet", "pfet"]
 
@@ -415,10 +488,11 @@ def package_imports(module):
 
 
 def test_tables_and_wells_import_without_a_circle():
-    assert {"archive", "wells"} <= package_imports("tables")
-    assert "archive" in package_imports("wells") and "tables" not in package_imports("wells")
-    assert not {"tables", "wells"} & package_imports("archive")
-    for module in ("wells", "tables", "archive"):
+    assert {"archive", "wells", "substrate"} <= package_imports("tables")
+    for module in ("wells", "substrate"):
+        assert "archive" in package_imports(module) and "tables" not in package_imports(module)
+    assert not {"tables", "wells", "substrate"} & package_imports("archive")
+    for module in ("wells", "substrate", "tables", "archive"):
         result = subprocess.run(
             [sys.executable, "-c", f"import blubuffersizer.{module}"], capture_output=True, text=True, cwd=ROOT
         )
