@@ -36,10 +36,14 @@ alterparam tn = $temp
 set iq_worst = 0
 set error_worst = 0
 set iin_worst = 0
+let offsets = vector(9)
+let step = 0
 foreach level 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5
   alterparam level = $level
   reset
   op
+  let offsets[step] = (v(out) - v(in)) * 1e3
+  let step = step + 1
   let iq = -i(vdd) * 1e6
   let error = abs(v(out) - v(in)) * 1e3
   let iin = abs(i(vin)) * 1e12
@@ -57,5 +61,12 @@ let iq_ua = $iq_worst
 let error_mv = $error_worst
 let iin_pa = $iin_worst
 print iq_ua error_mv iin_pa
+
+* signed Vout - Vin at the ends and the middle of the range, for the
+* comparison with the neighbours
+let offset_low_mv = offsets[0]
+let offset_middle_mv = offsets[4]
+let offset_high_mv = offsets[8]
+print offset_low_mv offset_middle_mv offset_high_mv
 .endc
 .end

@@ -29,7 +29,9 @@ set rest = "$&rest"
 * back to -10 uA stands in for a DC sweep: every DC point of the extracted
 * block is a fresh solution in this simulator mode, and the ramp is slow
 * beside the push loop
-tran 200n 75u
+* steps of up to 1 us: the ringing after the step still sets its own steps,
+* and the run takes a third less time than at 200 ns
+tran 1u 75u
 meas tran settled_min min v(out) from=25u to=30u
 meas tran settled_max max v(out) from=25u to=30u
 meas tran swept_min min v(out) from=30u to=75u

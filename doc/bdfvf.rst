@@ -6,7 +6,7 @@ The block is the class-AB bulk-driven flipped voltage follower (BDFVF) of "Bulk-
 Specification
 -------------
 
-The table below holds every row of the specification with its limit, its figure at tt, 27 C, 1.8 V and its worst figure over every corner and condition of the row, all on the R/C-extracted block. The corners are the three of the specification (tt, ss with high resistance and capacitance, ff with low) and ``ff_high_rc`` (ff transistors with high resistance and capacitance), which ``signoff/bdfvf.toml`` adds because that crossing once broke load regulation (see "Crossings"). Stretch rows run at each corner's own temperature and supply, are printed by ``signoff run`` and gate nothing. The quiescent current is the one binding row that the block misses, and it stands in ``signoff/pending`` with the reason that the bias study gives. ``python -m blubuffersizer datasheet`` writes the table from the ``values.csv`` of a ``signoff run``.
+The table below holds every row of the specification with its limit, its figure at tt, 27 C, 1.8 V and its worst figure over every corner and condition of the row, all on the R/C-extracted block. The corners are the three of the specification (tt, ss with high resistance and capacitance, ff with low). The crossings of transistors against passives and of the two device types run outside CI (see "Crossings"). Stretch rows run at each corner's own temperature and supply, are printed by ``signoff run`` and gate nothing. The quiescent current is the one binding row that the block misses, and it stands in ``signoff/pending`` with the reason that the bias study gives. ``python -m blubuffersizer datasheet`` writes the table from the ``values.csv`` of a ``signoff run``.
 
 .. include:: bdfvf_rows.rst
 

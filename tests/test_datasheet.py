@@ -208,6 +208,15 @@ def test_missing_or_garbled_limits_fail(tmp_path):
     broken.write_text("[[spec]\nname = 1\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.specification(broken)
+    compared = tmp_path / "compared.toml"
+    compared.write_text(LIMITS + '\n[[spec]]\nname = "rival"\nfigure = "a.b"\nstretch = true\n')
+    assert "rival" not in [row.name for row in datasheet.specification(compared)]
+    assert datasheet.comparison_rows(compared) == {"rival"}
+    figures = [("rival", "tt", 1.0), ("current", "tt", 5.0)]
+    rows = datasheet.judge(datasheet.specification(compared), figures, ignore={"rival"})
+    assert rows[0].worst == 5.0
+    with pytest.raises(datasheet.DatasheetError, match="rival"):
+        datasheet.judge(datasheet.specification(compared), figures)
     bare = tmp_path / "bare.toml"
     bare.write_text('[[spec]]\nname = "x"\nfigure = "a.b"\n')
     with pytest.raises(datasheet.DatasheetError, match="no limit"):

@@ -89,22 +89,53 @@ def test_committed_neighbours_are_the_sized_ones(sized):
 
 
 def test_committed_benches_are_the_written_ones():
-    for name in neighbours.DESIGNS:
+    for scheme in neighbours.SCHEMES:
         for kind in neighbours.KINDS:
-            assert neighbours.bench_path(name, kind).read_text() == neighbours.bench_text(name, kind)
+            assert neighbours.bench_path(scheme, kind).read_text() == neighbours.bench_text(scheme, kind)
 
 
-def test_the_configuration_runs_each_design_at_its_own_inputs():
+def rows_of(cell):
     rows = tomllib.loads((ROOT / "signoff" / "bdfvf.toml").read_text())["spec"]
-    for name in neighbours.DESIGNS:
-        cell = neighbours.cell_of(name)
-        inputs = [1.1, 1.3, 1.5] if name == "bdfvf" else design.load(ROOT / "designs" / "neighbours" / f"{name}.toml")["reference"]["inputs"]
-        mine = {row["name"]: row for row in rows if row.get("cell") == cell and row.get("stretch")}
+    return {row["name"]: row for row in rows if row.get("cell") == cell and row.get("stretch")}
+
+
+def test_the_configuration_runs_each_neighbour_at_its_own_inputs():
+    for scheme in neighbours.SCHEMES:
+        cell = neighbours.CELLS[scheme]
+        inputs = design.load(ROOT / "designs" / "neighbours" / f"{scheme}.toml")["reference"]["inputs"]
+        mine = rows_of(cell)
         assert set(mine) == {f"{cell}_{row}" for row in ("offset", "supply_current", "input_current", "psrr", "bandwidth")}
         for row in ("offset", "supply_current", "input_current"):
             assert mine[f"{cell}_{row}"]["at"]["vin"] == pytest.approx(inputs)
+            assert mine[f"{cell}_{row}"]["figure"].startswith(f"dc_{cell}.")
         for row in ("psrr", "bandwidth"):
             assert mine[f"{cell}_{row}"]["at"]["vin"] == pytest.approx([inputs[1]])
+
+
+def test_the_block_is_compared_on_its_own_benches_at_their_own_conditions():
+    specification = tomllib.loads((ROOT / "signoff" / "bdfvf.limits.toml").read_text())["spec"]
+    def listed(value):
+        return set(value) if isinstance(value, list) else {value}
+
+    # the widest conditions that a binding row of each bench runs
+    own = {}
+    for row in specification:
+        if row.get("stretch") or "samples" in row:
+            continue
+        bench = row["figure"].split(".")[0]
+        at = {name: listed(value) for name, value in row["at"].items()}
+        if bench not in own or len(at["temp"]) * len(at["vdd"]) > len(own[bench]["temp"]) * len(own[bench]["vdd"]):
+            own[bench] = at
+    for row in rows_of("bdfvf").values():
+        bench = row["figure"].split(".")[0]
+        assert bench in ("dc", "psrr", "ac")
+        # the same runs as the block's rows at 1.8 V, so the comparison adds none
+        at = {name: listed(value) for name, value in row["at"].items()}
+        assert at["temp"] <= own[bench]["temp"] and at["vdd"] <= own[bench]["vdd"]
+        assert at.get("vin", set()) <= own[bench].get("vin", set())
+    printed = (ROOT / "benches" / "dc.sp").read_text()
+    for name in ("offset_low_mv", "offset_middle_mv", "offset_high_mv"):
+        assert f"print {name}" in printed or f" {name}" in printed.split("print offset_low_mv")[1]
 
 
 # refusals
