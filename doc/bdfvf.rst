@@ -1015,7 +1015,7 @@ Two rows move by more than 10% of their limit. The bandwidth falls by 0.22 MHz, 
 Stretch rows
 ------------
 
-The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from the ``signoff run signoff/bdfvf.toml`` that made the table under "Specification".
+The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from ``signoff run signoff/bdfvf.toml`` on commit 7f433a8, whose stretch benches and block the later commits leave as they are. The crossings are under "Crossings".
 
 .. list-table:: Stretch rows on the extracted block
    :header-rows: 1
@@ -1025,41 +1025,34 @@ The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven 
      - tt, 27 C, 1.8 V
      - ss, -40 C, 1.62 V
      - ff, 125 C, 1.98 V
-     - ff_high_rc, 125 C, 1.98 V
    * - ``thd`` (%)
      - at most 0.08
      - 0.445
      - 0.700
      - 0.232
-     - 0.560
    * - ``input_capacitance`` (fF)
      - at most 9.3
      - 1362
      - 1466
      - 1196
-     - 1316
    * - ``noise`` (nV/rtHz)
      - at most 880
      - 670
      - 728
      - 556
-     - 588
    * - ``slew_rate`` (V/us, rising)
      - at least 1.9
      - 0.466
      - 0.362
      - 0.665
-     - 0.412
    * - falling slope (V/us)
      - 
      - 4.79
      - 6.69
      - 4.27
-     - 3.54
    * - ``area`` (um2)
      - at most 10000
      - 39861
-     - 
      - 
      - 
 
@@ -1072,16 +1065,16 @@ Four of the five are missed, and each miss is set by a choice that a binding row
 
 Noise is met, 670 nV/rtHz at tt and 728 nV/rtHz at worst (ss), against 880 nV/rtHz.
 
-On the schematic (``signoff sim signoff/bdfvf.toml thd cin noise slew --schematic``) the same four corners give 0.18 % to 0.57 % distortion, 912 fF to 1169 fF at the input, 556 nV/rtHz to 727 nV/rtHz of noise and a rising slope of 0.52 V/us to 0.81 V/us. The extraction adds about 0.3 pF at the input, the wiring of ``in`` and of the pair's fingers, and slows the rising slope by a fifth to a third.
+On the schematic (``signoff sim signoff/bdfvf.toml thd cin noise slew --schematic``) tt, ss and ff give 0.18 % to 0.57 % distortion, 912 fF to 1169 fF at the input, 556 nV/rtHz to 727 nV/rtHz of noise and a rising slope of 0.52 V/us to 0.81 V/us. The extraction adds about 0.3 pF at the input, the wiring of ``in`` and of the pair's fingers, and slows the rising slope by a fifth to a third.
 
 The THD and the slope are computed by ``python -m blubuffersizer thd`` and ``slew`` from the waveform that the bench writes (see "Benches"). On the tt waveforms of that run, ngspice's own ``fourier`` over the last period with ten harmonics gave 0.444584 % against 0.444583 %, and ``meas`` of the 10 % and 90 % crossings gave 0.46637 V/us rising and 4.7890 V/us falling against 0.46638 V/us and 4.7900 V/us. The ``cin`` bench was checked with a kit MiM capacitor of 25 um by 25 um in place of the block (``tests/test_waveforms.py``): the difference against a run without it is within 0.6 % of the 1,265 fF of the kit's parameters at tt, and the run without it reads the well junction within 0.1 % of the 112.6 fF that the pd2nw parameters give at 1.3 V.
 
 Crossings
 ---------
 
-Once, outside CI, every bench of the block ran at the crossings that the specification's ranges allow and sign-off does not run (``make crossings``, ``signoff sim study/crossings.toml``): fast transistors with high resistance and capacitance (``ff_high_rc``), slow transistors with low resistance and capacitance (``ss_low_rc``), and the skewed ``sf`` and ``fs`` corners with typical passives, each at -40 C and 125 C and at 1.62 V and 1.98 V, on the R/C-extracted block. The row ``input_current`` holds at 27 C only, so its figures come from a second run of the ``dc`` bench at 27 C.
+Once, outside CI, every bench of the block ran at the crossings that the specification's ranges allow and sign-off does not run (``make crossings``, ``signoff sim study/crossings.toml``, on commit 7f433a8): fast transistors with high resistance and capacitance (``ff_high_rc``), slow transistors with low resistance and capacitance (``ss_low_rc``), and the skewed ``sf`` and ``fs`` corners with typical passives, each at -40 C and 125 C and at 1.62 V and 1.98 V, on the R/C-extracted block. The row ``input_current`` holds at 27 C only, so its figures come from a second run of the ``dc`` bench at 27 C.
 
-The first of these runs, on the block with MN12 at one whole unit, missed ``load_regulation`` at ``ff_high_rc``: 19.79 mV at -40 C, 1.62 V, Vin = 1.5 V (5 of 32 conditions outside). There the resistor is high and the fast MNR1 takes a low VGS, so Ib and I1 are at their least, and the floor that MN12 sinks from ``g`` is the largest share of the replica current. MP2 carries the floor on top of the current of MP1, and the offset that this makes grows as I1 falls under load. MN12 at a quarter unit (2/16) took the crossing to 10.97 mV, halved the follower error and left the other rows within a few tenths of their figures. The ``ff_high_rc`` corner is now a corner of ``signoff/bdfvf.toml``, so CI holds every row there.
+The first of these runs, on the block with MN12 at one whole unit, missed ``load_regulation`` at ``ff_high_rc``: 19.79 mV at -40 C, 1.62 V, Vin = 1.5 V (5 of 32 conditions outside). There the resistor is high and the fast MNR1 takes a low VGS, so Ib and I1 are at their least, and the floor that MN12 sinks from ``g`` is the largest share of the replica current. MP2 carries the floor on top of the current of MP1, and the offset that this makes grows as I1 falls under load. MN12 at a quarter unit (2/16) took the crossing to 10.97 mV, halved the follower error and left the other rows within a few tenths of their figures. ``ff_high_rc`` then ran as a fourth corner of ``signoff/bdfvf.toml`` in one run of ``.ci/run`` (commit 0db2327), which took 3957 s under ``taskset -c 0,1`` (``spec`` 2480 s, ``faults`` 948 s), past the 60 minutes of CI. It therefore runs with the other crossings outside CI (``make crossings``), where it meets every binding row but the quiescent current.
 
 .. list-table:: Worst figure at each crossing, extracted block with MN12 at a quarter unit
    :header-rows: 1
@@ -1298,7 +1291,7 @@ The benches are plain ngspice decks in ``benches/``. Each instantiates the block
 
 Every bench starts its solutions from ``.nodeset`` estimates of ``out``, ``g``, ``y``, ``w``, ``f``, ``nb``, ``r``, ``d`` and ``e``. The estimates are straight-line fits over temperature to the schematic's operating points at every corner, and a parameter ``tn`` takes the run's temperature through ``alterparam`` and ``reset`` before the first solution. They are needed for two reasons. The voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body, and the extracted block needs dynamic gmin stepping at every operating point without them (in study runs on the first layout, not kept in the project, an ``op`` of the extracted block at ss, -40 C, 1.62 V, Vin = 1.1 V took 14.2 s with estimates of ``r``, ``d`` and ``e`` only and 1.7 s with all of them).
 
-Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``.
+Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps.
 
 .. list-table::
    :header-rows: 1
@@ -1308,12 +1301,12 @@ Under signoff's compatibility mode every point of a DC sweep is a fresh solution
      - prints
    * - ``dc``
      - one operating point for each Vin from 1.1 V to 1.5 V in 50 mV steps, at no load
-     - ``iq_ua`` (largest supply current), ``error_mv`` (largest \|Vout - Vin\|), ``iin_pa`` (largest \|current into in\|)
+     - ``iq_ua`` (largest supply current), ``error_mv`` (largest \|Vout - Vin\|), ``iin_pa`` (largest \|current into in\|), and the signed Vout - Vin at 1.1 V, 1.3 V and 1.5 V for the comparison with the neighbours (``offset_low_mv``, ``offset_middle_mv``, ``offset_high_mv``)
    * - ``psrr``
      - AC from ``vdd`` at ``{vin}``, 1 Hz to 100 kHz
      - ``psrr_db``, the least rejection over the band
    * - ``load``
-     - operating point at no load, then a transient: the load ramps to -10 uA in 2 us, steps to +10 uA in 0.1 us at 10 us, and ramps back to -10 uA from 30 us to 70 us
+     - operating point at no load, then a transient in steps of up to 1 us: the load ramps to -10 uA in 2 us, steps to +10 uA in 0.1 us at 10 us, and ramps back to -10 uA from 30 us to 70 us
      - ``reg_mv``, the largest excursion from the output at no load, 15 us after the step (25 us to 30 us) and over the ramp and its hold (30 us to 75 us)
    * - ``ac``
      - AC from ``in`` at ``{vin}`` with a DC load ``{il}`` drawn from ``out``, 10 Hz to 1 GHz
