@@ -2,6 +2,7 @@ VENV ?= build/venv
 PYTHON = $(VENV)/bin/python
 CONFIG = signoff/bdfvf.toml
 DESIGN = designs/bdfvf.toml
+ARRAY = designs/sram8t.toml
 
 TABLES = build/tables/pfet_tt_27.npz
 
@@ -17,7 +18,8 @@ $(VENV)/installed: pyproject.toml
 
 build: tables sizing netlists layouts ringcheck
 
-# the block (scheme b), the other attempts of the bias study and the neighbours from the tables
+# the block (scheme b), the other attempts of the bias study, the neighbours,
+# and the bitcell with its sleep switch from the tables
 sizing: $(TABLES)
 	$(PYTHON) -m blubuffersizer size --scheme b --out $(DESIGN)
 	$(PYTHON) -m blubuffersizer size --scheme a
@@ -28,16 +30,19 @@ sizing: $(TABLES)
 	$(PYTHON) -m blubuffersizer size --scheme class_a
 	$(PYTHON) -m blubuffersizer size --scheme sf
 	$(PYTHON) -m blubuffersizer size --scheme dtmos
+	$(PYTHON) -m blubuffersizer size --scheme sram8t
 
 netlists: $(VENV)/installed sizing
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) netlist
 	$(PYTHON) -m blubuffersizer --design designs/neighbours/class_a.toml netlist
 	$(PYTHON) -m blubuffersizer --design designs/neighbours/sf.toml netlist
 	$(PYTHON) -m blubuffersizer --design designs/neighbours/dtmos.toml netlist
+	$(PYTHON) -m blubuffersizer --design $(ARRAY) netlist
 	$(PYTHON) -m blubuffersizer benches
 
 layouts: $(VENV)/installed sizing
 	$(PYTHON) -m blubuffersizer --design $(DESIGN) layout
+	$(PYTHON) -m blubuffersizer --design $(ARRAY) layout
 
 # the substrate guard ring of the block, against its netlist
 ringcheck: netlists layouts
@@ -59,10 +64,11 @@ gate: $(VENV)/installed
 	$(PYTHON) -m blubuffersizer --design designs/core.toml gate
 
 test: $(VENV)/installed
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto --dist loadfile
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/retention.toml
 
 # every bench at the crossings outside CI, and the input current at its own 27 C
 CROSSINGS = --corner ff_high_rc,ss_low_rc,sf,fs --samples 0

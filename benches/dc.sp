@@ -32,13 +32,15 @@ alterparam tn = $temp
 
 * one operating point per input level, because a DC sweep restarts its
 * solution at every point here and can land in a state that does not balance;
-* reset takes the new level into the estimates
+* reset takes the new level into the estimates. The supply current, the
+* offset and the input current are monotonic in the input over the grid,
+* so steps of 0.1 V find the same worst figures as finer ones
 set iq_worst = 0
 set error_worst = 0
 set iin_worst = 0
-let offsets = vector(9)
+let offsets = vector(5)
 let step = 0
-foreach level 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5
+foreach level 1.1 1.2 1.3 1.4 1.5
   alterparam level = $level
   reset
   op
@@ -65,8 +67,8 @@ print iq_ua error_mv iin_pa
 * signed Vout - Vin at the ends and the middle of the range, for the
 * comparison with the neighbours
 let offset_low_mv = offsets[0]
-let offset_middle_mv = offsets[4]
-let offset_high_mv = offsets[8]
+let offset_middle_mv = offsets[2]
+let offset_high_mv = offsets[4]
 print offset_low_mv offset_middle_mv offset_high_mv
 .endc
 .end

@@ -42,10 +42,12 @@ def kit_of(args):
 
 
 def command_netlist(args):
-    from . import netlist
+    from . import netlist, sram
 
     writable(args.folder, folder=True)
-    for path in netlist.write_all(design_of(args, design.DEFAULT), args.folder):
+    path = design_of(args, design.DEFAULT)
+    writer = sram.write_all if sram.owns(path) else netlist.write_all
+    for path in writer(path, args.folder):
         print(f"wrote {path}")
     return 0
 
@@ -78,7 +80,7 @@ def command_tables(args):
     for temp in temps:
         if not math.isfinite(temp):
             raise ValueError(f"temperature {temp} is not a number of degrees")
-    tables.build(args.folder, corners=corners, temps=temps, kit=kit_of(args))
+    tables.build(args.folder, corners=corners, temps=temps, kit=kit_of(args), kinds=tuple(tables.ALL_KINDS))
     return 0
 
 
@@ -160,10 +162,36 @@ def command_size_neighbour(args):
     return 0
 
 
+def command_size_sram(args):
+    from . import sram
+
+    for name in ("ib", "design"):
+        if getattr(args, name, None) is not None:
+            raise sram.SizingError(f"the bitcell takes no --{name}")
+    out = Path(args.out) if args.out else sram.DEFAULT
+    writable(out)
+    targets = Path(args.targets) if args.targets else sram.TARGETS
+    sizing = sram.size(args.folder, targets)
+    text = sram.text(sizing, f"size --scheme {args.scheme}")
+
+    # the text must read back as a sizing before it replaces the old one
+    with tempfile.TemporaryDirectory(prefix="sram.") as scratch:
+        staged = Path(scratch) / out.name
+        staged.write_text(text)
+        sram.load(staged)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(sram.summary(sizing))
+    print(f"wrote {out}")
+    return 0
+
+
 def command_size(args):
     from . import bdfvf
     from . import design as designs
 
+    if args.scheme == "sram8t":
+        return command_size_sram(args)
     if args.scheme in designs.NEIGHBOURS:
         return command_size_neighbour(args)
     if args.scheme not in bdfvf.SIZERS:
@@ -248,6 +276,19 @@ def command_benches(args):
     return 0
 
 
+def command_margins(args):
+    from . import margins
+
+    writable(args.folder, folder=True)
+    for path in filter(None, (args.csv, args.plot)):
+        writable(path)
+    study = margins.study(args.folder, cell=args.cell, kit=kit_of(args), pool_size=args.jobs)
+    paths = margins.write_outputs(study, args.csv, args.plot)
+    print(margins.summary(study))
+    print(f"wrote {' and '.join(str(path) for path in paths)}")
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
@@ -299,15 +340,22 @@ def parser():
         kit=True,
     )
     size.add_argument(
-        "--scheme", default="b", help="bias scheme of the study (a, b, c or d) or neighbour (class_a, sf or dtmos)"
+        "--scheme",
+        default="b",
+        help="bias scheme of the study (a, b, c or d), neighbour (class_a, sf or dtmos), or sram8t for the bitcell and"
+        " the sleep switch",
     )
     size.add_argument("--ib", type=float, help="bias current Ib of scheme b in uA (the sizing's own 1.6 when not given)")
-    size.add_argument("--targets", help="named targets of scheme d (designs/targets/d.toml, attempt d, when not given)")
+    size.add_argument(
+        "--targets",
+        help="named targets of scheme d (designs/targets/d.toml, attempt d, when not given) or of sram8t"
+        " (designs/targets/sram8t.toml)",
+    )
     size.add_argument("--folder", default=tables_folder, help="table folder")
     size.add_argument(
         "--out",
-        help="sizing TOML to write (designs/attempts/SCHEME.toml, or designs/neighbours/SCHEME.toml for a neighbour,"
-        " when not given)",
+        help="sizing TOML to write (designs/attempts/SCHEME.toml, designs/neighbours/SCHEME.toml for a neighbour,"
+        " or designs/sram8t.toml, when not given)",
     )
 
     writer = command("netlist", "Write the schematic of every cell of a sizing.", command_netlist, sizing="designs/bdfvf.toml")
@@ -413,6 +461,18 @@ def parser():
     )
     sheet.add_argument("--out", default=str(ROOT / "doc" / "bdfvf_rows.rst"), help="reStructuredText table to write")
     sheet.add_argument("--run", dest="made_by", required=True, help="the run that made the figures, as the table names it")
+
+    bitcell = command(
+        "margins",
+        "Run the hold, write and half-select margins and the data-retention voltage of the 8T bitcell at every corner.",
+        command_margins,
+        kit=True,
+    )
+    bitcell.add_argument("--folder", default=str(ROOT / "build" / "margins"), help="run folder")
+    bitcell.add_argument("--csv", default=str(ROOT / "build" / "margins" / "margins.csv"), help="CSV of the figures")
+    bitcell.add_argument("--plot", help="PNG of the butterflies to write (none when not given)")
+    bitcell.add_argument("--cell", default=str(ROOT / "cells" / "sram8t_cell.spice"), help="schematic of the bitcell")
+    bitcell.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     return top
 
 

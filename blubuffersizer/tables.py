@@ -67,13 +67,26 @@ KINDS = {
     "pfet": Kind("pfet", netlist.PFET, -1, vbs_grid(0.3, 1.1)),
 }
 
+# narrow fingers of the bitcell at the kit's least length, one entry per
+# drawn width, because under about 1 um each width falls into its own model
+# bin and no width scales from another. The pass gate of the bitcell sits
+# with its source on a storage node, up to 0.6 V of reverse bias, and the
+# pull-ups have their well on their source
+CELL_LENGTH = 0.15
+CELL_KINDS = {
+    "nfet_cell": Kind("nfet_cell", netlist.NFET, 1, vbs_grid(0.6, 0.0)),
+    "pfet_cell": Kind("pfet_cell", netlist.PFET, -1, vbs_grid(0.05, 0.0)),
+}
+CELL_WIDTHS = {"nfet_cell": (0.42, 0.52, 0.64, 0.84), "pfet_cell": (0.42, 0.55, 0.64)}
+ALL_KINDS = {**KINDS, **CELL_KINDS}
+
 
 def path_of(folder, kind, corner, temp):
     return Path(folder) / f"{kind}_{corner}_{float(temp):g}.npz"
 
 
 def device_path(index, kind):
-    return f"@m.x{index}.m{KINDS[kind].model}"
+    return f"@m.x{index}.m{ALL_KINDS[kind].model}"
 
 
 def trace_names(kind, count):
@@ -85,11 +98,16 @@ def trace_names(kind, count):
     return names
 
 
+def sizes_of(kind, lengths):
+    """(w, l) of every device of a table run."""
+    if kind in CELL_KINDS:
+        return [(w, CELL_LENGTH) for w in CELL_WIDTHS[kind]]
+    return [(W_REF, l) for l in lengths]
+
+
 def deck(kind, corner, temp, lengths, kit=None):
-    spec = KINDS[kind]
+    spec = ALL_KINDS[kind]
     sign = spec.sign
-    area = W_REF * DIFFUSION
-    perimeter = 2 * (W_REF + DIFFUSION)
     lines = [
         f"{kind} table at {corner}, {temp} C",
         f'.lib "{spice.kit_library(kit)}" {corner}',
@@ -98,16 +116,19 @@ def deck(kind, corner, temp, lengths, kit=None):
         "vd d 0 0",
         "vb b 0 0",
     ]
-    for index, length in enumerate(lengths):
+    sizes = sizes_of(kind, lengths)
+    for index, (width, length) in enumerate(sizes):
+        area = width * DIFFUSION
+        perimeter = 2 * (width + DIFFUSION)
         lines += [
             f"vdrain{index} d d{index} 0",
             f"vbulk{index} b b{index} 0",
-            f"x{index} d{index} g 0 b{index} {spec.model} w={W_REF:g} l={length:g}"
+            f"x{index} d{index} g 0 b{index} {spec.model} w={width:g} l={length:g}"
             f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
         ]
     vgs_sweep = f"vg 0 {sign * VGS[-1]:g} {sign * VGS_STEP:g}"
     vds_sweep = f"vd {sign * VDS[0]:g} {sign * VDS[-1]:g} {sign * VDS_STEP:g}"
-    lines += [".control", "set num_threads=1", "save " + " ".join(trace_names(kind, len(lengths)))]
+    lines += [".control", "set num_threads=1", "save " + " ".join(trace_names(kind, len(sizes)))]
     for step, vbs in enumerate(spec.vbs):
         lines += [
             f"alter vb dc = {sign * vbs:g}",
@@ -121,15 +142,16 @@ def deck(kind, corner, temp, lengths, kit=None):
 
 def run(kind, corner, temp, folder, lengths=LENGTHS, kit=None):
     """One ngspice run of every length at one corner and temperature; arrays in the n-channel sense."""
-    spec = KINDS[kind]
+    spec = ALL_KINDS[kind]
     folder = Path(folder)
     spice.run(deck(kind, corner, temp, lengths, kit), folder, "table")
-    shape = (len(lengths), len(spec.vbs), len(VDS), len(VGS))
+    sizes = sizes_of(kind, lengths)
+    shape = (len(sizes), len(spec.vbs), len(VDS), len(VGS))
     arrays = {name: np.empty(shape, dtype=np.float32) for name in QUANTITIES}
-    names = trace_names(kind, len(lengths))
+    names = trace_names(kind, len(sizes))
     for step in range(len(spec.vbs)):
         traces = spice.read_raw(folder / f"vbs{step}.raw", names)
-        for index in range(len(lengths)):
+        for index in range(len(sizes)):
             found = {
                 "id": spec.sign * np.asarray(traces[f"i(vdrain{index})"]),
                 "ib": spec.sign * np.asarray(traces[f"i(vbulk{index})"]),
@@ -145,25 +167,35 @@ def run(kind, corner, temp, folder, lengths=LENGTHS, kit=None):
         kind=np.array(kind),
         corner=np.array(corner),
         temp=np.array(float(temp)),
-        lengths=np.array(lengths, dtype=float),
+        lengths=np.array([l for _, l in sizes], dtype=float),
         w_ref=np.array(W_REF),
         vgs=VGS,
         vds=VDS,
         vbs=np.array(spec.vbs),
     )
+    if kind in CELL_KINDS:
+        arrays["widths"] = np.array([w for w, _ in sizes], dtype=float)
     return arrays
 
 
-def jobs(corners, temps, kinds=tuple(KINDS)):
-    """Runs in the order that balances the pool: the long pfet runs first."""
+def jobs(corners, temps, kinds=tuple(ALL_KINDS)):
+    """Runs in the order that balances the pool: the long pfet runs first, the short bitcell runs last."""
     found = [(kind, corner, temp) for kind in kinds for corner in corners for temp in temps]
-    return sorted(found, key=lambda job: -len(KINDS[job[0]].vbs))
+    return sorted(found, key=lambda job: (job[0] in CELL_KINDS, -len(ALL_KINDS[job[0]].vbs)))
 
 
 def build(
-    folder=FOLDER, corners=CORNERS, temps=TEMPS, lengths=LENGTHS, kit=None, log=print, pool_size=None, run_folder=None
+    folder=FOLDER,
+    corners=CORNERS,
+    temps=TEMPS,
+    lengths=LENGTHS,
+    kit=None,
+    log=print,
+    pool_size=None,
+    run_folder=None,
+    kinds=tuple(KINDS),
 ):
-    """Every table and junction table of the corners and temperatures into folder once every run succeeded.
+    """Every table of kinds and every junction table of the corners and temperatures into folder once every run succeeded.
 
     Other files in folder are kept. The runs happen in run_folder/<job>, by default in
     <folder>-runs beside folder, and a failed job's run folder is kept for its log.
@@ -199,7 +231,10 @@ def build(
 
         return substrate.table_path("", corner, temp).stem, job
 
-    work = [device_job(*job) for job in jobs(corners, temps)]
+    unknown = [kind for kind in kinds if kind not in ALL_KINDS]
+    if unknown:
+        raise TableError(f"unknown device kind {', '.join(unknown)}")
+    work = [device_job(*job) for job in jobs(corners, temps, kinds)]
     work += [well_job(corner, temp) for corner in corners for temp in temps]
     work += [substrate_job(corner, temp) for corner in corners for temp in temps]
     return archive.build(folder, work, TableError, run_folder, log, pool_size)
@@ -207,7 +242,7 @@ def build(
 
 def load(kind, corner, temp, folder=FOLDER):
     path = path_of(folder, kind, corner, temp)
-    if kind not in KINDS:
+    if kind not in ALL_KINDS:
         raise TableError(f"unknown device kind {kind}")
     if not path.is_file():
         raise TableError(f"{path} is missing; build the tables with 'python -m blubuffersizer tables'")
@@ -229,11 +264,20 @@ class Table:
         if missing:
             raise TableError(f"{path}: no {', '.join(missing)} in the table")
         self.kind = str(arrays["kind"])
-        if self.kind not in KINDS:
+        if self.kind not in ALL_KINDS:
             raise TableError(f"{path}: unknown device kind {self.kind}")
-        self.sign = KINDS[self.kind].sign
+        self.sign = ALL_KINDS[self.kind].sign
         self.lengths = [float(value) for value in arrays["lengths"]]
         self.w_ref = float(arrays["w_ref"])
+
+        # a bitcell table holds one entry per drawn width, none of which scales
+        self.widths = None
+        if self.kind in CELL_KINDS:
+            if "widths" not in arrays:
+                raise TableError(f"{path}: no widths in the bitcell table")
+            self.widths = [float(value) for value in arrays["widths"]]
+            if len(self.widths) != len(self.lengths):
+                raise TableError(f"{path}: {len(self.widths)} widths for {len(self.lengths)} entries")
         self.axes = (arrays["vbs"], arrays["vds"], arrays["vgs"])
         shape = (len(self.lengths), *(len(axis) for axis in self.axes))
         self.values = {}
@@ -250,7 +294,15 @@ class Table:
         """Terminal voltages as ngspice gives them, in the table's n-channel sense."""
         return self.sign * vgs, self.sign * vds, self.sign * vbs
 
-    def index_of(self, l):
+    def index_of(self, l, w=None):
+        if self.widths is not None:
+            for index, (length, width) in enumerate(zip(self.lengths, self.widths)):
+                if abs(length - l) < 1e-6 and abs(width - w) < 1e-6:
+                    return index
+            raise TableError(
+                f"W/L = {w:g}/{l:g} um is not in the {self.kind} table"
+                f" ({', '.join(f'{x:g}/{y:g}' for x, y in zip(self.widths, self.lengths))})"
+            )
         for index, length in enumerate(self.lengths):
             if abs(length - l) < 1e-6:
                 return index
@@ -275,10 +327,11 @@ class Table:
 
     def at(self, l, w, vgs, vds, vbs, fingers=1):
         """ID, gm, gmb, gds, cgg, cbb and bulk current of fingers of width w, as magnitudes."""
-        index = self.index_of(l)
+        index = self.index_of(l, w)
         low, high = W_BAND
-        if not low - 1e-9 <= w <= high + 1e-9:
+        if self.widths is None and not low - 1e-9 <= w <= high + 1e-9:
             raise TableError(f"finger width {w:g} um is outside {low:g} um to {high:g} um, where the table scales")
+        factor = fingers if self.widths is not None else w * fingers / self.w_ref
         if fingers < 1 or int(fingers) != fingers:
             raise TableError(f"{fingers} fingers is not a positive whole number")
         point = self.sense(vgs, vds, vbs)[::-1]
@@ -297,7 +350,7 @@ class Table:
                 value = np.exp(value)
             elif scale == "asinh":
                 value = np.sinh(value) * BULK_SCALE
-            result[name] = float(value) * w * fingers / self.w_ref
+            result[name] = float(value) * factor
         return result
 
     def dtmos_vsg(self, l, w, current, vsd=None, vin=0.0, fingers=1):

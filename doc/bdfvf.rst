@@ -941,7 +941,7 @@ Guard-ring check
 Schematic against extraction
 ----------------------------
 
-Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` and the schematic column from ``signoff sim signoff/bdfvf.toml BENCH --schematic``, both on the sizing of ``designs/bdfvf.toml`` (MN12 at a quarter unit) at the four corners of the configuration. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls. The stretch rows of both are under "Stretch rows".
+Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` on commit d124ea9 and the schematic column from ``signoff sim signoff/bdfvf.toml BENCH --schematic`` on the same sizing (``designs/bdfvf.toml``, MN12 at a quarter unit), at the three corners of the specification. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls. The stretch rows of both are under "Stretch rows".
 
 .. list-table::
    :header-rows: 1
@@ -958,8 +958,8 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
      - missed on both
    * - ``follower_error``
      - at most 40 mV
-     - 6.26 mV (ff_high_rc, 125 C, 1.62 V)
-     - 6.25 mV (ff_high_rc, 125 C, 1.62 V)
+     - 6.13 mV (ff, 125 C, 1.98 V)
+     - 6.11 mV (ff, 125 C, 1.98 V)
      - 
    * - ``follower_error_mc``
      - at most 40 mV
@@ -974,22 +974,22 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``startup_bias``
      - 0.9 to 1.1
      - 0.984 to 1.018 (least at ff, -40 C, 1.98 V, 1.5 V)
-     - 0.971 to 1.029 (least at tt, -40 C, 1.98 V, 1.1 V)
+     - 0.971 to 1.024 (least at tt, -40 C, 1.98 V, 1.1 V)
      - 
    * - ``psrr``
      - at least 30 dB
-     - 36.24 dB (ff_high_rc, 125 C, 1.62 V, 1.5 V)
-     - 37.34 dB (ff_high_rc, 125 C, 1.62 V, 1.5 V)
+     - 38.92 dB (tt, 125 C, 1.62 V, 1.5 V)
+     - 39.61 dB (ff, 125 C, 1.62 V, 1.5 V)
      - 
    * - ``load_regulation``
      - at most 15 mV
-     - 8.10 mV (ff_high_rc, -40 C, 1.62 V, 1.5 V)
-     - 10.97 mV (ff_high_rc, -40 C, 1.98 V, 1.5 V)
-     - moves 19% of its limit
+     - 6.00 mV (ss, -40 C, 1.62 V, 1.5 V)
+     - 7.03 mV (ff, -40 C, 1.98 V, 1.1 V)
+     - 
    * - ``bandwidth``
      - at least 1 MHz
-     - 1.76 MHz (ff_high_rc, 125 C, 1.62 V, 1.5 V)
-     - 1.54 MHz (ff_high_rc, 125 C, 1.62 V, 1.5 V)
+     - 1.81 MHz (ss, 125 C, 1.62 V, 1.5 V)
+     - 1.59 MHz (ss, 125 C, 1.62 V, 1.5 V)
      - moves 22% of its limit
    * - ``stability``
      - at most 3 dB
@@ -998,11 +998,11 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
      - 
    * - ``input_current``
      - at most 100 pA
-     - 0.76 pA (ff_high_rc, 27 C, 1.62 V)
-     - 0.11 pA (ff_high_rc, 27 C, 1.8 V)
+     - 0.76 pA (ff, 27 C, 1.62 V)
+     - 0.11 pA (ff, 27 C, 1.62 V)
      - 
 
-Two rows move by more than 10% of their limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. Load regulation rises by 2.9 mV at ``ff_high_rc``, -40 C, and stays 4 mV inside its limit. The share of the wiring in that rise was not traced. The peaking rises by 0.22 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 295 mV against 181 mV on the schematic, and it rings for a few periods before it settles (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
+One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. Load regulation rises by 1.0 mV and moves to ff, -40 C, 1.98 V. The peaking rises by 0.22 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 295 mV against 181 mV on the schematic, and it rings for a few periods before it settles (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
 
 .. figure:: bdfvf_transfer.png
 
@@ -1291,7 +1291,9 @@ The benches are plain ngspice decks in ``benches/``. Each instantiates the block
 
 Every bench starts its solutions from ``.nodeset`` estimates of ``out``, ``g``, ``y``, ``w``, ``f``, ``nb``, ``r``, ``d`` and ``e``. The estimates are straight-line fits over temperature to the schematic's operating points at every corner, and a parameter ``tn`` takes the run's temperature through ``alterparam`` and ``reset`` before the first solution. They are needed for two reasons. The voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body, and the extracted block needs dynamic gmin stepping at every operating point without them (in study runs on the first layout, not kept in the project, an ``op`` of the extracted block at ss, -40 C, 1.62 V, Vin = 1.1 V took 14.2 s with estimates of ``r``, ``d`` and ``e`` only and 1.7 s with all of them).
 
-Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps.
+Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps. Over the 54 conditions of ``load_regulation``, in the runs of ``signoff run`` on commits 0db2327 (steps of up to 200 ns) and d124ea9 (up to 1 us), the longer steps read up to 3.2 mV higher and never lower (7.03 mV against 3.81 mV at ff, -40 C, 1.98 V, Vin = 1.1 V, the row's worst).
+
+Each solution of the ``dc`` bench takes about 0.7 s on the extracted block, ``reset`` included, against about 2 s to read the models and the netlist, so the number of input levels sets most of its time. The supply current falls, the signed offset moves in one direction and the input current rises over the range at every condition and sample seen, so the worst figures fall at 1.1 V or 1.5 V. The 387 ``dc`` runs of ``signoff run`` on commit c540a71 (27 conditions and 360 mismatch samples) were run again from their own decks with steps of 0.1 V in place of 50 mV, and ``iq_ua``, ``error_mv`` and ``iin_pa`` came out the same to all ten printed digits in every run. One such run at tt, 27 C, 1.8 V took 5.4 s against 8.2 s with 50 mV steps.
 
 .. list-table::
    :header-rows: 1
@@ -1300,7 +1302,7 @@ Under signoff's compatibility mode every point of a DC sweep is a fresh solution
      - analysis
      - prints
    * - ``dc``
-     - one operating point for each Vin from 1.1 V to 1.5 V in 50 mV steps, at no load
+     - one operating point for each Vin from 1.1 V to 1.5 V in 0.1 V steps, at no load
      - ``iq_ua`` (largest supply current), ``error_mv`` (largest \|Vout - Vin\|), ``iin_pa`` (largest \|current into in\|), and the signed Vout - Vin at 1.1 V, 1.3 V and 1.5 V for the comparison with the neighbours (``offset_low_mv``, ``offset_middle_mv``, ``offset_high_mv``)
    * - ``psrr``
      - AC from ``vdd`` at ``{vin}``, 1 Hz to 100 kHz

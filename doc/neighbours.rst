@@ -91,7 +91,7 @@ Sizing
 Figures
 -------
 
-``python -m blubuffersizer benches`` writes one ``dc``, ``psrr`` and ``ac`` deck for each design into ``benches/neighbours/``. The ``dc`` deck prints Vout - Vin, the supply current and \|current into the input\| from one operating point at each of the design's three inputs, ``psrr`` the least rejection of VDD from 1 Hz to 100 kHz and ``ac`` the first -3 dB point, both at the middle input. The decks of the neighbours set ``gmin`` to 1e-15 S, and the block's deck is its own ``dc`` bench with the nodesets and the well junction. ``signoff/bdfvf.toml`` holds them as stretch rows without limits, so ``signoff run`` prints them on every run and nothing gates on them. The figures below come from ``signoff sim signoff/bdfvf.toml`` of the twelve decks at tt, ss and ff, with the block R/C-extracted and the neighbours as schematics. Each entry is the worst over the three corners and three temperatures, with where it falls.
+``python -m blubuffersizer benches`` writes one ``dc``, ``psrr`` and ``ac`` deck for each design into ``benches/neighbours/``. The ``dc`` deck prints Vout - Vin, the supply current and \|current into the input\| from one operating point at each of the design's three inputs, ``psrr`` the least rejection of VDD from 1 Hz to 100 kHz and ``ac`` the first -3 dB point, both at the middle input. The decks of the neighbours set ``gmin`` to 1e-15 S. The block is compared on its own ``dc``, ``psrr`` and ``ac`` benches at 1.8 V, whose ``dc`` bench prints Vout - Vin at 1.1 V, 1.3 V and 1.5 V, and its PSRR and bandwidth are taken at both ends of its range, 1.1 V and 1.5 V. ``signoff/bdfvf.toml`` holds all of them as stretch rows without limits, so ``signoff run`` prints them on every run and nothing gates on them. The figures below come from ``signoff run signoff/bdfvf.toml`` on commit d124ea9, at tt, ss and ff, with the block R/C-extracted and the neighbours as schematics. Each entry is the worst over the three corners and three temperatures, with where it falls.
 
 .. list-table:: The block and its neighbours at 1.8 V
    :header-rows: 1
@@ -127,17 +127,17 @@ Figures
      - 718.6 (ss, -40 C)
      - 530.2 (ss, -40 C)
    * - least PSRR, DC to 100 kHz (dB)
-     - 42.1 (ff, 125 C)
+     - 41.8 (ff, 125 C, 1.5 V)
      - 20.0 (ss, 125 C)
      - 48.8 (ss, -40 C)
      - 51.7 (ss, -40 C)
    * - least bandwidth (MHz)
-     - 1.86 (ss, 125 C)
+     - 1.83 (ss, 125 C, 1.5 V)
      - 1.23 (ss, 125 C)
      - 1.03 (ss, 125 C)
      - 1.37 (ss, 125 C)
    * - supply current (uA), least to greatest
-     - 6.78 to 8.62
+     - 6.82 to 8.62
      - 7.46 to 7.49
      - 7.24 to 7.62
      - 7.27 to 7.61
@@ -161,6 +161,6 @@ The DTMOS follower lowers its threshold by biasing its bulk forward, so its VSG,
 
 The neighbours' netlists give every finger the source and drain diffusion that the tables draw (0.29 um by the finger width). Without it the kit's pfet model passes an unphysical forward junction current that grows toward cold: 4.7 uA into the DTMOS input at ss, -40 C in a first run of these benches, and 0.28 uA in one 10/0.15 finger at tt, -40 C with 0.47 V forward against 4.4 pA with the diffusion drawn (ngspice operating points). The class-AB block is judged on its extraction, which holds the drawn diffusion. The BDFVF also drives a bulk, but MP1's source-to-well junction sits at zero bias, so its input current is the leakage of the well, 0.08 pA to 0.11 pA at 27 C and 1.26 nA at 125 C. The class-A BDFVF, a schematic of the core's 10 um fingers with their diffusion, leaks 21 nA at 125 C from the same well. Neither class-A figure holds a well junction to the substrate, because the neighbour has no drawn well.
 
-The class-A BDFVF follows as well as the class-AB block, and its current stays within 0.3 % of the target because its bias mirrors an ideal reference, where the block's own reference moves with the resistor and the temperature. Its rejection of the supply is about 22 dB worse than the class-AB block's (20.0 dB against 42.1 dB at worst). These runs do not show by which path the ripple reaches its output. The pfet followers reject the supply best (48.8 dB and 51.7 dB), because the output is held one VSG above the input and the current source's output resistance stands between it and ``vdd``.
+The class-A BDFVF follows as well as the class-AB block, and its current stays within 0.3 % of the target because its bias mirrors an ideal reference, where the block's own reference moves with the resistor and the temperature. Its rejection of the supply is about 22 dB worse than the class-AB block's (20.0 dB against 41.8 dB at worst, the block's at the top of its range). These runs do not show by which path the ripple reaches its output. The pfet followers reject the supply best (48.8 dB and 51.7 dB), because the output is held one VSG above the input and the current source's output resistance stands between it and ``vdd``.
 
-The bandwidths lie within a factor of two of each other (1.03 MHz to 1.86 MHz at worst, all at ss, 125 C), because each design drives the same 10 pF with the same few microamperes.
+The bandwidths lie within a factor of two of each other (1.03 MHz to 1.83 MHz at worst, all at ss, 125 C), because each design drives the same 10 pF with the same few microamperes.

@@ -1,7 +1,7 @@
 import importlib
 from pathlib import Path
 
-from .. import ROOT, design, netlist
+from .. import ROOT, design, netlist, sram
 
 # module of this package that draws each cell with draw(sizing) -> gdstk.Library
 BUILDERS = {
@@ -10,7 +10,12 @@ BUILDERS = {
     "bdfvf_load": "load",
     "iref_resistor": "resistor",
     "bdfvf": "block",
+    "sram8t_cell": "sram8t",
+    "sleep_switch": "switch",
 }
+
+# cells drawn from a sizing of the array rather than of a buffer
+SRAM_CELLS = (sram.BITCELL, sram.SWITCH)
 
 
 class CellError(ValueError):
@@ -24,14 +29,22 @@ def builder(name):
 
 
 def write_all(path=design.DEFAULT, folder=ROOT / "build" / "gds", names=None):
-    names = list(names or BUILDERS)
+    array = sram.owns(path)
+    family = SRAM_CELLS if array else tuple(name for name in BUILDERS if name not in SRAM_CELLS)
+    names = list(names or family)
+    for name in names:
+        if name not in BUILDERS:
+            raise CellError(f"no cell {name}; the layout knows {', '.join(BUILDERS)}")
+    strays = [name for name in names if name not in family]
+    if strays:
+        raise CellError(f"{path} does not size {', '.join(strays)}")
     drawers = {name: builder(name) for name in names}
-    sizing = design.load(path)
+    sizing = sram.load(path) if array else design.load(path)
 
     # the layout draws what the schematic holds, so the schematic's checks
     # name a missing device before anything is drawn
     for name in names:
-        netlist.cell_lines(name, sizing)
+        (sram.cell_lines if array else netlist.cell_lines)(name, sizing)
 
     libraries = {name: draw(sizing) for name, draw in drawers.items()}
 
