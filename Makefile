@@ -6,7 +6,7 @@ ARRAY = designs/sram8t.toml
 
 TABLES = build/tables/pfet_tt_27.npz
 
-.PHONY: all build sizing netlists layouts ringcheck tables fit gate check test signoff crossings clean
+.PHONY: all build sizing netlists layouts ringcheck tables fit gate check test signoff crossings margins clean
 
 all: build gate check
 
@@ -77,6 +77,10 @@ crossings: build
 	signoff sim study/crossings.toml dc psrr load ac startup thd cin noise slew $(CROSSINGS) \
 		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings
 	signoff sim study/crossings.toml dc $(CROSSINGS) --at temp=27 --at vdd=1.62,1.98 --out build/crossings27
+
+# the bitcell's margins and data-retention voltage at every corner, outside CI
+margins: netlists
+	$(PYTHON) -m blubuffersizer margins --plot doc/sram8t_butterfly.png
 
 clean:
 	rm -rf build

@@ -106,7 +106,7 @@ def butterfly(right, left, vdda):
 
     right is (q, qb) of the half that drives qb from q, left is (qb, q) of the
     half that drives q from qb. In coordinates turned by 45 degrees the side of
-    a square between the curves is the distance along the diagonal over sqrt 2.
+    a square between the curves is their distance along the diagonal over sqrt 2.
     A lobe counts only when the curves cross at both its ends.
     """
     q, qb = transfer(*right, vdda, "right half")
@@ -125,23 +125,28 @@ def butterfly(right, left, vdda):
     lower = np.interp(v, v_left, w_left)
     gap = upper - lower
 
-    # the right curve bounds the q-low lobe from above and the q-high lobe from below
+    # runs of one sign of the gap, a run of 0 standing for a crossing
     sign = np.where(gap > FLOOR, 1, np.where(gap < -FLOOR, -1, 0))
-    best = {1: Lobe(0.0), -1: Lobe(0.0)}
-    start = 0
-    while start < len(v):
-        stop = start
-        while stop + 1 < len(v) and sign[stop + 1] == sign[start]:
-            stop += 1
+    edges = np.nonzero(np.diff(sign))[0] + 1
+    runs = [(part[0], part[-1], sign[part[0]]) for part in np.split(np.arange(len(v)), edges)]
+
+    # a state's lobe is the first run past the crossing nearest its own corner, so
+    # that a third state between the two (curves that cross five times) is not
+    # taken for either. The right curve lies above the left one in the q-low lobe
+    def lobe(order, expected):
+        found = [run for run in order[1:] if run[2] != 0]
+        if not found:
+            return Lobe(0.0)
+        start, stop, side_sign = found[0]
         closed = start > 0 and stop < len(v) - 1
-        if sign[start] and closed:
-            index = start + int(np.argmax(np.abs(gap[start : stop + 1])))
-            side = abs(gap[index]) / SQRT2
-            if side > best[sign[start]].side:
-                w = min(upper[index], lower[index])
-                best[sign[start]] = Lobe(side, ((w - v[index]) / SQRT2, (w + v[index]) / SQRT2))
-        start = stop + 1
-    return Butterfly(best[1], best[-1], vdda)
+        beyond = v[stop] if expected > 0 else -v[start]
+        if side_sign != expected or not closed or beyond <= 0:
+            return Lobe(0.0)
+        index = start + int(np.argmax(np.abs(gap[start : stop + 1])))
+        w = min(upper[index], lower[index])
+        return Lobe(abs(gap[index]) / SQRT2, ((w - v[index]) / SQRT2, (w + v[index]) / SQRT2))
+
+    return Butterfly(lobe(runs[::-1], 1), lobe(runs, -1), vdda)
 
 
 # write trip, noise sources and retention
@@ -219,7 +224,9 @@ def retention_voltage(levels, snms, threshold=HOLD_THRESHOLD):
         raise MarginError("retention sweep: levels do not rise")
     failing = np.nonzero(snms < threshold)[0]
     if failing.size == 0:
-        raise MarginError(f"retention sweep: the cell holds at {levels[0]:g} V, the lowest level, so the DRV lies below it")
+        raise MarginError(
+            f"retention sweep: the cell holds at {levels[0]:g} V, the lowest level, so the DRV lies below it"
+        )
     last = failing[-1]
     if last == len(levels) - 1:
         raise MarginError(f"retention sweep: the cell does not hold at {levels[-1]:g} V, the highest level")
@@ -260,14 +267,18 @@ def deck(bench, condition, cell=CELL, kit=None, benches=BENCHES):
         raise MarginError(f"{path}: {error.strerror or error}") from error
     cell = Path(cell).absolute()
     if not cell.is_file():
-        raise MarginError(f"the schematic {cell} is missing; write it with 'python -m blubuffersizer --design designs/sram8t.toml netlist'")
+        raise MarginError(
+            f"the schematic {cell} is missing; write it with"
+            " 'python -m blubuffersizer --design designs/sram8t.toml netlist'"
+        )
     library = spice.kit_root(kit) / "libs.tech" / "ngspice" / "sky130.lib.spice"
     if not library.is_file():
         raise MarginError(f"kit model library {library} is missing")
     if condition.corner not in CORNERS:
         raise MarginError(f"unknown corner {condition.corner}; the study has {', '.join(CORNERS)}")
+    models = r'^\.lib\s+"\$PDK_ROOT/sky130A/libs\.tech/ngspice/sky130\.lib\.spice"\s+tt\s*$'
     for pattern, line in (
-        (r'^\.lib\s+"\$PDK_ROOT/sky130A/libs\.tech/ngspice/sky130\.lib\.spice"\s+tt\s*$', f'.lib "{library}" {condition.corner}'),
+        (models, f'.lib "{library}" {condition.corner}'),
         (r"^\.include\s+cells/sram8t_cell\.spice\s*$", f'.include "{cell}"'),
         (r"^\.temp\s+27\s*$", f".temp {condition.temp}"),
     ):
@@ -348,7 +359,7 @@ def run_write(condition, folder, cell=CELL, kit=None):
     }
 
     # a write that flipped must leave no lobe of the old state with the bit line at 0
-    names = [f"v(x{cell}.{node})" for cell in "abcd" for node in ("q", "qb")]
+    names = [f"v(x{copy}.{node})" for copy in "abcd" for node in ("q", "qb")]
     found = traces(folder, "write_butterfly", ["v(vdda)", *names])
     old = {
         "bl": halves(found, VDD).q_high.side,
@@ -384,7 +395,8 @@ def line(result):
     figures = result.figures
     if result.bench == "hold":
         hold = figures["hold"]
-        text = f"hold  SNM {mv(hold[VDD].snm)} at 1.8 V, {mv(hold[min(RAIL_LEVELS)].snm)} at 1.1 V  DRV {mv(figures['drv'])}"
+        low = min(RAIL_LEVELS)
+        text = f"hold  SNM {mv(hold[VDD].snm)} at 1.8 V, {mv(hold[low].snm)} at {low:g} V  DRV {mv(figures['drv'])}"
     elif result.bench == "write":
         text = f"write  trip {mv(figures['write']['bl'])} on bl, {mv(figures['write']['blb'])} on blb"
     elif result.bench == "half_select":
@@ -462,7 +474,8 @@ class Study:
 
 
 def jobs_of(corners=CORNERS, temps=TEMPS):
-    jobs = [(bench, Condition(corner, temp)) for corner in corners for temp in temps for bench in ("hold", "write", "half_select")]
+    benches = ("hold", "write", "half_select")
+    jobs = [(bench, Condition(corner, temp)) for corner in corners for temp in temps for bench in benches]
     return jobs + [("noise", Condition("tt", 27))]
 
 
@@ -504,7 +517,8 @@ def study(folder=FOLDER, cell=CELL, kit=None, pool_size=2, log=print, jobs=None)
                     try:
                         result = future.result()
                     except Exception as problem:
-                        wrapped, failed = archive.failure(f"{condition.name} {bench.replace('_', '-')}", problem, run, MarginError)
+                        name = f"{condition.name} {bench.replace('_', '-')}"
+                        wrapped, failed = archive.failure(name, problem, run, MarginError)
                         raise wrapped from problem
                     results.append(result)
                     progress(line(result))
@@ -550,8 +564,12 @@ def summary(study_):
         "half_select_snm": "least half-select SNM",
         "drv": "greatest DRV",
     }
-    lines = [f"{text}: {worst[key]['value'] * 1e3:.1f} mV at {worst[key]['corner']} {worst[key]['temp_c']} C" for key, text in names.items()]
-    lines.append(f"buffered rail {RAIL_FLOOR:.2f} V over the greatest DRV: {(RAIL_FLOOR - worst['drv']['value']) * 1e3:.0f} mV")
+    lines = []
+    for key, text in names.items():
+        row = worst[key]
+        lines.append(f"{text}: {row['value'] * 1e3:.1f} mV at {row['corner']} {row['temp_c']} C")
+    headroom = RAIL_FLOOR - worst["drv"]["value"]
+    lines.append(f"buffered rail {RAIL_FLOOR:.2f} V over the greatest DRV: {headroom * 1e3:.0f} mV")
     if any(result.bench == "noise" for result in study_.results):
         for state, (square, noise) in study_.check().items():
             lines.append(f"tt 27 C 1.8 V {state}: butterfly {square * 1e3:.1f} mV, noise sources {noise * 1e3:.1f} mV")
@@ -590,7 +608,8 @@ def chart(study_, path):
     above = min(level for level in levels if level >= drv)
     top = min(levels, key=lambda level: abs(level - (drv + 0.05)))
     below = min(levels, key=lambda level: abs(level - (drv - 0.02)))
-    for level, colors in ((top, ("tab:blue", "tab:red")), (above, ("tab:green", "tab:purple")), (below, ("0.45", "0.65"))):
+    shown = ((top, ("tab:blue", "tab:red")), (above, ("tab:green", "tab:purple")), (below, ("0.45", "0.65")))
+    for level, colors in shown:
         draw(retention, sweep[level], level, colors, f"vdda {level * 1e3:.0f} mV")
     retention.set_title(f"{worst.condition.corner}, {worst.condition.temp} C: DRV {drv * 1e3:.0f} mV")
 

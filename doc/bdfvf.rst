@@ -941,7 +941,7 @@ Guard-ring check
 Schematic against extraction
 ----------------------------
 
-Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` on commit d124ea9 and the schematic column from ``signoff sim signoff/bdfvf.toml BENCH --schematic`` on the same sizing (``designs/bdfvf.toml``, MN12 at a quarter unit), at the three corners of the specification. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls. The stretch rows of both are under "Stretch rows".
+Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` in CI on commit cd53c35 and the schematic column from ``signoff sim signoff/bdfvf.toml BENCH --schematic`` on the same sizing (``designs/bdfvf.toml``, MN12 at a quarter unit), at the three corners of the specification. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls. The stretch rows of both are under "Stretch rows".
 
 .. list-table::
    :header-rows: 1
@@ -974,7 +974,7 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``startup_bias``
      - 0.9 to 1.1
      - 0.984 to 1.018 (least at ff, -40 C, 1.98 V, 1.5 V)
-     - 0.971 to 1.024 (least at tt, -40 C, 1.98 V, 1.1 V)
+     - 0.961 to 1.012 (least at ss, -40 C, 1.98 V, 1.1 V)
      - 
    * - ``psrr``
      - at least 30 dB
@@ -984,7 +984,7 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``load_regulation``
      - at most 15 mV
      - 6.00 mV (ss, -40 C, 1.62 V, 1.5 V)
-     - 7.03 mV (ff, -40 C, 1.98 V, 1.1 V)
+     - 6.37 mV (tt, -40 C, 1.98 V, 1.1 V)
      - 
    * - ``bandwidth``
      - at least 1 MHz
@@ -994,7 +994,7 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``stability``
      - at most 3 dB
      - 1.34 dB (ss, 125 C, 1.62 V, 1.5 V, il -10 uA)
-     - 1.56 dB (ff, 125 C, 1.98 V, 1.1 V, il 0)
+     - 1.57 dB (ff, 125 C, 1.98 V, 1.1 V, il 0)
      - 
    * - ``input_current``
      - at most 100 pA
@@ -1002,7 +1002,7 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
      - 0.11 pA (ff, 27 C, 1.62 V)
      - 
 
-One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. Load regulation rises by 1.0 mV and moves to ff, -40 C, 1.98 V. The peaking rises by 0.22 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 295 mV against 181 mV on the schematic, and it rings for a few periods before it settles (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
+One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. Load regulation rises by 0.4 mV and moves to tt, -40 C, 1.98 V. The peaking rises by 0.23 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 295 mV against 181 mV on the schematic, and it rings for a few periods before it settles (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
 
 .. figure:: bdfvf_transfer.png
 
@@ -1015,7 +1015,7 @@ One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, be
 Stretch rows
 ------------
 
-The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from ``signoff run signoff/bdfvf.toml`` on commit 7f433a8, whose stretch benches and block the later commits leave as they are. The crossings are under "Crossings".
+The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit cd53c35, the falling slopes from the log of the ``slew`` post of the same run. The crossings are under "Crossings".
 
 .. list-table:: Stretch rows on the extracted block
    :header-rows: 1
@@ -1028,13 +1028,13 @@ The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven 
    * - ``thd`` (%)
      - at most 0.08
      - 0.445
-     - 0.700
-     - 0.232
+     - 0.701
+     - 0.233
    * - ``input_capacitance`` (fF)
      - at most 9.3
      - 1362
      - 1466
-     - 1196
+     - 1198
    * - ``noise`` (nV/rtHz)
      - at most 880
      - 670
@@ -1042,9 +1042,9 @@ The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven 
      - 556
    * - ``slew_rate`` (V/us, rising)
      - at least 1.9
-     - 0.466
+     - 0.467
      - 0.362
-     - 0.665
+     - 0.666
    * - falling slope (V/us)
      - 
      - 4.79
@@ -1067,7 +1067,7 @@ Noise is met, 670 nV/rtHz at tt and 728 nV/rtHz at worst (ss), against 880 nV/rt
 
 On the schematic (``signoff sim signoff/bdfvf.toml thd cin noise slew --schematic``) tt, ss and ff give 0.18 % to 0.57 % distortion, 912 fF to 1169 fF at the input, 556 nV/rtHz to 727 nV/rtHz of noise and a rising slope of 0.52 V/us to 0.81 V/us. The extraction adds about 0.3 pF at the input, the wiring of ``in`` and of the pair's fingers, and slows the rising slope by a fifth to a third.
 
-The THD and the slope are computed by ``python -m blubuffersizer thd`` and ``slew`` from the waveform that the bench writes (see "Benches"). On the tt waveforms of that run, ngspice's own ``fourier`` over the last period with ten harmonics gave 0.444584 % against 0.444583 %, and ``meas`` of the 10 % and 90 % crossings gave 0.46637 V/us rising and 4.7890 V/us falling against 0.46638 V/us and 4.7900 V/us. The ``cin`` bench was checked with a kit MiM capacitor of 25 um by 25 um in place of the block (``tests/test_waveforms.py``): the difference against a run without it is within 0.6 % of the 1,265 fF of the kit's parameters at tt, and the run without it reads the well junction within 0.1 % of the 112.6 fF that the pd2nw parameters give at 1.3 V.
+The THD and the slope are computed by ``python -m blubuffersizer thd`` and ``slew`` from the waveform that the bench writes (see "Benches"). On the tt waveforms of the run on commit 7f433a8, ngspice's own ``fourier`` over the last period with ten harmonics gave 0.444584 % against 0.444583 %, and ``meas`` of the 10 % and 90 % crossings gave 0.46637 V/us rising and 4.7890 V/us falling against 0.46638 V/us and 4.7900 V/us. The ``cin`` bench was checked with a kit MiM capacitor of 25 um by 25 um in place of the block (``tests/test_waveforms.py``): the difference against a run without it is within 0.6 % of the 1,265 fF of the kit's parameters at tt, and the run without it reads the well junction within 0.1 % of the 112.6 fF that the pd2nw parameters give at 1.3 V.
 
 Crossings
 ---------
@@ -1155,7 +1155,7 @@ Every binding row holds at every crossing but the quiescent current. That row mi
 Faults
 ------
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, rebuilds there and judges. The figures come from the fault runs of ``signoff run signoff/bdfvf.toml`` on the extracted block, each fault run alone in its own copy. Every ngspice log of those runs ends clean, with no error, no singular matrix and no failed stepping. A few operating points needed dynamic gmin stepping, which completed.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, rebuilds there and judges. The figures come from the fault runs of ``signoff run signoff/bdfvf.toml`` in CI on commit cd53c35, on the extracted block, each fault run alone in its own copy. Every ngspice log of those runs ends clean, with no error, no singular matrix and no failed stepping. A few operating points needed dynamic gmin stepping, which completed.
 
 .. list-table::
    :header-rows: 1
@@ -1167,11 +1167,11 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
    * - ``mp2_half_width``
      - MP2 and MP2C, which share diffusion, at 20 um per finger in ``designs/bdfvf.toml``, which the netlist writer and the layout both read
      - ``spec:follower_error``
-     - 132.8 mV to 146.9 mV over the 36 conditions, worst at ff, 27 C, 1.98 V (at most 40 mV)
+     - 132.8 mV to 146.9 mV over the 27 conditions, worst at ff, 27 C, 1.98 V (at most 40 mV)
    * - ``mn4_diode_open_lvs``
      - the strap from MN4C's drain to the mirror's gate line left out of ``blubuffersizer/layout/mirror.py``
      - ``lvs:bdfvf_mirror``
-     - one net more in the layout, with one nfet source/drain
+     - one net more in the layout (6 against 5), with one nfet source/drain
    * - ``mn4_diode_open_lvs_block``
      - the same patch, the block rebuilt
      - ``lvs:bdfvf``
@@ -1179,11 +1179,11 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
    * - ``mn4_diode_open_load``
      - the same patch, the block rebuilt
      - ``spec:load_regulation``
-     - 102.2 mV to 1557 mV over the 72 conditions, worst at tt, -40 C, 1.98 V, Vin = 1.5 V (at most 15 mV)
+     - 102.3 mV to 1555 mV over the 54 conditions, worst at tt, -40 C, 1.98 V, Vin = 1.5 V (at most 15 mV)
    * - ``startup_removed``
      - MPS left out of the reference in ``blubuffersizer/netlist.py``, which the netlist writer and the layout both read
      - ``spec:startup_bias``
-     - 1.5e-5 to 4.1e-3 over the 32 conditions (at least 0.9); the reference stays dead after the ramp
+     - 1.5e-5 to 2.9e-3 over the 24 conditions (at least 0.9); the reference stays dead after the ramp
    * - ``guard_ring_deleted``
      - the guard ring left out of ``blubuffersizer/layout/block.py``
      - ``python -m blubuffersizer ringcheck``
@@ -1210,49 +1210,49 @@ Every binding row runs on the R/C extraction of the block, which holds 151 MOS f
      - 4.61
      - 4.46
      - 4.57
-     - 36, 360 mismatch samples and 36 under ``mp2_half_width``
+     - 27, 360 mismatch samples and 27 under ``mp2_half_width``
    * - ``load``
      - 9.25
      - 9.47
      - 9.80
-     - 72 and 72 under ``mn4_diode_open_load``
+     - 54 and 54 under ``mn4_diode_open_load``
    * - ``startup``
      - 6.04
      - (not a condition of the row)
      - 6.66
-     - 32 and 32 under ``startup_removed``
+     - 24 and 24 under ``startup_removed``
    * - ``ac``
      - 3.02
      - 3.08
      - 2.93
-     - 288 (``bandwidth`` at no load, ``stability`` at three loads)
+     - 216 (``bandwidth`` at no load, ``stability`` at three loads)
    * - ``psrr``
      - 2.16
      - 2.13
      - 2.13
-     - 72
+     - 54
    * - ``thd``
      - 
      - 30.1
      - 
-     - 4
+     - 3
    * - ``slew``
      - 
      - 20.2
      - 
-     - 4
+     - 3
    * - ``cin``
      - 
      - 18.0
      - 
-     - 4
+     - 3
    * - ``noise``
      - 
      - 3.1
      - 
-     - 4
+     - 3
 
-The first five benches were timed on the layout before MN12 fell to a quarter unit and the four stretch benches on the present one, at tt only. The ``ff_high_rc`` corner adds a third to every row but the mismatch row. On the extracted block the rows and faults take about 5,000 core-seconds of ngspice (432 ``dc`` runs at 4.5 s, 144 ``load`` runs at 9.5 s, 64 ``startup`` runs at 6.4 s, 288 ``ac`` runs at 3.0 s, 72 ``psrr`` runs at 2.1 s and 284 s of stretch runs), and signoff's own start-up, the extraction and the rebuilds of the faults come on top. A ``load`` run under ``mn4_diode_open_load`` is slower than a clean one (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V).
+The first five benches were timed on the layout before MN12 fell to a quarter unit, with the ``dc`` bench in steps of 50 mV, and the four stretch benches on the present one, at tt only. In steps of 0.1 V a ``dc`` run takes about a third less (see "Benches"). The mismatch row, 360 ``dc`` runs, is the largest single cost, followed by the ``ac`` runs of ``stability`` and the ``load`` runs, whose 54 runs under ``mn4_diode_open_load`` are slower than the clean ones (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V). The crossings of "Crossings" run outside CI, because the first run of the four corners with ``ff_high_rc`` took 3,957 s under ``taskset -c 0,1`` (commit 0db2327), past the 60 minutes of CI.
 
 .. list-table:: Step times of ``bash .ci/run`` on a clean clone with an empty HOME (s)
    :header-rows: 1
@@ -1291,7 +1291,7 @@ The benches are plain ngspice decks in ``benches/``. Each instantiates the block
 
 Every bench starts its solutions from ``.nodeset`` estimates of ``out``, ``g``, ``y``, ``w``, ``f``, ``nb``, ``r``, ``d`` and ``e``. The estimates are straight-line fits over temperature to the schematic's operating points at every corner, and a parameter ``tn`` takes the run's temperature through ``alterparam`` and ``reset`` before the first solution. They are needed for two reasons. The voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body, and the extracted block needs dynamic gmin stepping at every operating point without them (in study runs on the first layout, not kept in the project, an ``op`` of the extracted block at ss, -40 C, 1.62 V, Vin = 1.1 V took 14.2 s with estimates of ``r``, ``d`` and ``e`` only and 1.7 s with all of them).
 
-Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps. Over the 54 conditions of ``load_regulation``, in the runs of ``signoff run`` on commits 0db2327 (steps of up to 200 ns) and d124ea9 (up to 1 us), the longer steps read up to 3.2 mV higher and never lower (7.03 mV against 3.81 mV at ff, -40 C, 1.98 V, Vin = 1.1 V, the row's worst).
+Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps.
 
 Each solution of the ``dc`` bench takes about 0.7 s on the extracted block, ``reset`` included, against about 2 s to read the models and the netlist, so the number of input levels sets most of its time. The supply current falls, the signed offset moves in one direction and the input current rises over the range at every condition and sample seen, so the worst figures fall at 1.1 V or 1.5 V. The 387 ``dc`` runs of ``signoff run`` on commit c540a71 (27 conditions and 360 mismatch samples) were run again from their own decks with steps of 0.1 V in place of 50 mV, and ``iq_ua``, ``error_mv`` and ``iin_pa`` came out the same to all ten printed digits in every run. One such run at tt, 27 C, 1.8 V took 5.4 s against 8.2 s with 50 mV steps.
 
@@ -1338,4 +1338,4 @@ The ``thd`` and ``slew`` benches write their waveforms with ``wrdata`` (``wr_sin
 Retention
 ---------
 
-The retention bench is not built yet. Its ``aggressor_cycles`` figure must count a cycle only while the pass gate is closed and ``vdda`` lies within 100 mV of the buffer input, and it must print the smaller count of the two holds. A planted fault that keeps the pass gate open must break that row.
+The bitcell of the array holds both states down to a rail of 541 mV at worst (fs, 125 C), 519 mV under the lowest buffered rail that the follower-error limit allows, 1.06 V ("8T bitcell and sleep switch", section "Data-retention voltage"). The retention bench is not built yet. Its ``aggressor_cycles`` figure must count a cycle only while the pass gate is closed and ``vdda`` lies within 100 mV of the buffer input, and it must print the smaller count of the two holds. A planted fault that keeps the pass gate open must break that row.

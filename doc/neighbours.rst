@@ -91,7 +91,7 @@ Sizing
 Figures
 -------
 
-``python -m blubuffersizer benches`` writes one ``dc``, ``psrr`` and ``ac`` deck for each design into ``benches/neighbours/``. The ``dc`` deck prints Vout - Vin, the supply current and \|current into the input\| from one operating point at each of the design's three inputs, ``psrr`` the least rejection of VDD from 1 Hz to 100 kHz and ``ac`` the first -3 dB point, both at the middle input. The decks of the neighbours set ``gmin`` to 1e-15 S. The block is compared on its own ``dc``, ``psrr`` and ``ac`` benches at 1.8 V, whose ``dc`` bench prints Vout - Vin at 1.1 V, 1.3 V and 1.5 V, and its PSRR and bandwidth are taken at both ends of its range, 1.1 V and 1.5 V. ``signoff/bdfvf.toml`` holds all of them as stretch rows without limits, so ``signoff run`` prints them on every run and nothing gates on them. The figures below come from ``signoff run signoff/bdfvf.toml`` on commit d124ea9, at tt, ss and ff, with the block R/C-extracted and the neighbours as schematics. Each entry is the worst over the three corners and three temperatures, with where it falls.
+``python -m blubuffersizer benches`` writes one ``dc``, ``psrr`` and ``ac`` deck for each design into ``benches/neighbours/``. The ``dc`` deck prints Vout - Vin, the supply current and \|current into the input\| from one operating point at each of the design's three inputs, ``psrr`` the least rejection of VDD from 1 Hz to 100 kHz and ``ac`` the first -3 dB point, both at the middle input. The decks of the neighbours set ``gmin`` to 1e-15 S. The block is compared on its own ``dc``, ``psrr`` and ``ac`` benches at 1.8 V, whose ``dc`` bench prints Vout - Vin at 1.1 V, 1.3 V and 1.5 V, and its PSRR and bandwidth are taken at both ends of its range, 1.1 V and 1.5 V. ``signoff/bdfvf.toml`` holds all of them as stretch rows without limits, so ``signoff run`` prints them on every run and nothing gates on them. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit cd53c35, at tt, ss and ff, with the block R/C-extracted and the neighbours as schematics. Each entry is the worst over the three corners and three temperatures, with where it falls.
 
 .. list-table:: The block and its neighbours at 1.8 V
    :header-rows: 1

@@ -49,6 +49,15 @@ def test_margin_scales_with_the_rail():
     assert lobes.snm == pytest.approx(0.72, abs=1e-9)
 
 
+def test_third_state_between_the_two_is_taken_for_neither():
+    # a plateau at half the rail puts a stable point at (0.5, 0.5); its lobes
+    # (0.25) are larger than those of the two states at the corners (0.2)
+    plateau = (POINTS, np.interp(POINTS, [0.0, 0.2, 0.25, 0.75, 0.8, 1.0], [1.0, 1.0, 0.5, 0.5, 0.0, 0.0]))
+    lobes = margins.butterfly(plateau, plateau, 1.0)
+    assert lobes.q_low.side == pytest.approx(0.2, abs=1e-9)
+    assert lobes.q_high.side == pytest.approx(0.2, abs=1e-9)
+
+
 # a state that barely holds and one that barely no longer does
 
 
@@ -254,9 +263,8 @@ def test_worst_picks_the_least_margin_and_the_greatest_retention_voltage(order):
 
 
 def test_second_reading_that_disagrees_fails():
-    study = Study(
-        [hold_result("tt", 0.717, 0.2), Result(Condition("tt", 27), "noise", {"noise": (0.717 / 2, 0.727)})], margins.CELL
-    )
+    noise = Result(Condition("tt", 27), "noise", {"noise": (0.717 / 2, 0.727)})
+    study = Study([hold_result("tt", 0.717, 0.2), noise], margins.CELL)
     with pytest.raises(MarginError, match="noise sources"):
         study.check()
 

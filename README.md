@@ -11,7 +11,7 @@ On a fresh machine, from a clone of this repository:
 | `make` | builds the virtual environment and the device and junction tables, sizes the whole block into `designs/bdfvf.toml` (the other attempts of the bias study into `designs/attempts/`, the three neighbours into `designs/neighbours/`, and the 8T bitcell with its sleep switch into `designs/sram8t.toml`), writes `cells/*.spice`, the comparison's benches and `build/gds/*.gds` from those sizings, checks the guard ring of the block, and runs the core sizing gate and the agreement check on `designs/core.toml` |
 | `make test` | runs the tests of the project's own code |
 
-`make signoff` builds everything and runs `signoff run signoff/bdfvf.toml` and `signoff run signoff/retention.toml` (the bitcell and the sleep switch). `bash .ci/run` does what CI does. `make crossings` runs every bench of the block outside CI at the crossings of `study/crossings.toml` into `build/crossings/`.
+`make signoff` builds everything and runs `signoff run signoff/bdfvf.toml` and `signoff run signoff/retention.toml` (the bitcell and the sleep switch). `bash .ci/run` does what CI does. `make crossings` runs every bench of the block outside CI at the crossings of `study/crossings.toml` into `build/crossings/`. `make margins` runs the hold, write and half-select margins and the data-retention voltage of the bitcell outside CI into `build/margins/` and redraws `doc/sram8t_butterfly.png`.
 
 The tool itself is `python -m blubuffersizer COMMAND` with these commands:
 
