@@ -151,7 +151,7 @@ The sleep switch is 10.34 um by 20.35 um (210.42 um2). The header row of seven f
 Bitcell margins
 ---------------
 
-Every figure below was made by ``python -m blubuffersizer margins --plot doc/sram8t_butterfly.png`` on the sizing of ``designs/sram8t.toml`` with the schematic above. The command runs the testbenches of ``study/sram8t`` at the kit's corners tt, ss, ff, sf and fs and at -40 C, 27 C and 125 C, two ngspice runs at a time, and writes its figures to ``build/margins/margins.csv``. The corner names are the kit's own. In these models the sf section pairs a fast nfet with a slow pfet and fs pairs a slow nfet with a fast pfet, so fs gives the weakest pass gate against the strongest pull-up.
+Every figure below was made by ``python -m blubuffersizer margins --plot doc/sram8t_butterfly.png`` (``make margins``), outside CI, with the margins code and the sizing of ``designs/sram8t.toml`` of commit b99df54 and the schematic above. The command runs the testbenches of ``study/sram8t`` at the kit's corners tt, ss, ff, sf and fs and at -40 C, 27 C and 125 C, two ngspice runs at a time, and writes its figures to ``build/margins/margins.csv``. The corner names are the kit's own. In these models the sf section pairs a fast nfet with a slow pfet and fs pairs a slow nfet with a fast pfet, so fs gives the weakest pass gate against the strongest pull-up.
 
 Each butterfly testbench places the cell twice and breaks the loop of the core from outside the subcircuit. One copy has ``q`` forced by a source and gives ``qb`` against ``q``, and the other has ``qb`` forced and gives ``q`` against ``qb``. The forced node's own inverter only loads the source, and each output keeps the load of its own pass gate. The static noise margin (SNM) of a state is the side of the largest square that fits in its lobe of the butterfly. The curves are turned by 45 degrees, where that side is the distance between them along the diagonal divided by the square root of 2, and the SNM of the cell is the smaller of the two lobes. A lobe counts only when the curves cross at both of its ends, so a butterfly that crosses once gives an SNM of 0.
 
