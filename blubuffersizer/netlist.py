@@ -343,14 +343,15 @@ def texts(sizing, source):
     return {cell: subckt(cell, cell_lines(cell, sizing), source) for cell in cells_of(sizing)}
 
 
-def write_all(path=design.DEFAULT, folder=ROOT / "cells"):
-    sizing = design.load(path)
+def write_all(path=design.DEFAULT, folder=ROOT / "cells", load=design.load, texts_of=None):
+    """Every cell of the sizing into folder, once all of them are written out in full."""
+    sizing = load(path)
     source = Path(path).resolve()
     try:
         source = source.relative_to(ROOT)
     except ValueError:
         pass
-    cells = texts(sizing, source)
+    cells = (texts_of or texts)(sizing, source)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

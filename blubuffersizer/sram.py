@@ -3,8 +3,8 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import ROOT, design, tables
-from .netlist import NFET, PFET, NetlistError, instance, number
+from . import ROOT, design, netlist, tables
+from .netlist import NFET, PFET, NetlistError, instance
 
 DEFAULT = ROOT / "designs" / "sram8t.toml"
 
@@ -102,21 +102,7 @@ def texts(sizing, source):
 
 
 def write_all(path=DEFAULT, folder=ROOT / "cells"):
-    sizing = load(path)
-    source = Path(path).resolve()
-    try:
-        source = source.relative_to(ROOT)
-    except ValueError:
-        pass
-    cells = texts(sizing, source)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for cell, text in cells.items():
-        target = folder / f"{cell}.spice"
-        target.write_text(text)
-        written.append(target)
-    return written
+    return netlist.write_all(path, folder, load=load, texts_of=texts)
 
 
 def owns(path):

@@ -2,6 +2,7 @@ import math
 import re
 import tomllib
 
+import numpy as np
 import pytest
 
 from blubuffersizer import ROOT, cli, netlist, spice, sram, tables
@@ -279,3 +280,34 @@ def test_the_table_balances_agree_with_ngspice_at_tt(tmp_path):
     assert sram.read_bump(nfet, 0.42, 0.64, 1.8) == pytest.approx(found["v(bump)"], abs=0.01)
     assert sram.write_level(nfet, pfet, 0.42, 0.42, 1.8) == pytest.approx(found["v(write)"], abs=0.01)
     assert sram.read_current(nfet, 0.42, 1.8) == pytest.approx(-found["i(vread)"], rel=0.03)
+
+
+# the bitcell tables
+
+def test_a_bitcell_table_holds_only_its_drawn_widths():
+    nfet = tables.load("nfet_cell", "tt", 27)
+    assert nfet.widths == list(tables.CELL_WIDTHS["nfet_cell"])
+    with pytest.raises(tables.TableError, match="W/L = 0.5/0.15 um is not in the nfet_cell table"):
+        nfet.at(0.15, 0.5, 1.8, 1.8, 0.0)
+    with pytest.raises(tables.TableError, match="not in the nfet_cell table"):
+        nfet.at(0.18, 0.42, 1.8, 1.8, 0.0)
+
+
+def test_two_fingers_of_a_bitcell_width_carry_twice_one():
+    nfet = tables.load("nfet_cell", "tt", 27)
+    one = nfet.at(0.15, 0.64, 1.0, 0.5, -0.2)["id"]
+    assert nfet.at(0.15, 0.64, 1.0, 0.5, -0.2, fingers=2)["id"] == pytest.approx(2 * one, rel=1e-9)
+
+
+def test_a_bitcell_table_without_its_widths_fails(tmp_path):
+    path = tables.path_of(tables.FOLDER, "pfet_cell", "tt", 27)
+    arrays = dict(np.load(path))
+    del arrays["widths"]
+    with pytest.raises(tables.TableError, match="no widths"):
+        tables.Table(path, arrays)
+
+
+def test_an_unknown_kind_of_table_fails_before_any_run(tmp_path):
+    with pytest.raises(tables.TableError, match="unknown device kind nosuch"):
+        tables.build(tmp_path / "tables", kinds=("nosuch",), log=lambda line: None)
+    assert not (tmp_path / "tables").exists()
