@@ -1293,6 +1293,8 @@ Every bench starts its solutions from ``.nodeset`` estimates of ``out``, ``g``, 
 
 Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps.
 
+Every bench runs with ngspice's KLU solver (``options = "klu"`` under ``[spice]`` in ``signoff/bdfvf.toml``), which takes about half the time of Sparse 1.3 on the extracted block. From the decks of the CI run of commit de73156 at tt, -40 C, 1.62 V, Vin = 1.1 V, one run on one core took 3.6 s against 6.4 s (``load``), 2.1 s against 4.5 s (``ac``), 4.1 s against 9.1 s (``startup``) and 2.2 s against 3.4 s (``psrr``), and the ``dc`` run at tt, 27 C, 1.8 V 2.4 s against 4.2 s. Every figure of those runs came out the same to at least seven digits but the current into the input at 27 C, 0.115 pA with KLU against 0.099 pA with Sparse 1.3 at tt, 27 C, 1.8 V. That current lies under ngspice's default current tolerance (``abstol``, 1 pA), which a solution meets whatever the solver, so below about 1 pA the figure says only that the current is that small. The row's limit is a hundred times the tolerance.
+
 Each solution of the ``dc`` bench takes about 0.7 s on the extracted block, ``reset`` included, against about 2 s to read the models and the netlist, so the number of input levels sets most of its time. The supply current falls, the signed offset moves in one direction and the input current rises over the range at every condition and sample seen, so the worst figures fall at 1.1 V or 1.5 V. The 387 ``dc`` runs of ``signoff run`` on commit c540a71 (27 conditions and 360 mismatch samples) were run again from their own decks with steps of 0.1 V in place of 50 mV, and ``iq_ua``, ``error_mv`` and ``iin_pa`` came out the same to all ten printed digits in every run. One such run at tt, 27 C, 1.8 V took 5.4 s against 8.2 s with 50 mV steps.
 
 .. list-table::
