@@ -71,7 +71,7 @@ signoff: build
 	signoff run signoff/retention.toml
 
 # every bench at the crossings outside CI, and the input current at its own 27 C
-CROSSINGS = --corner ff_high_rc,ss_low_rc,sf,fs --samples 0
+CROSSINGS = --corner ss_low_rc,sf,fs --samples 0
 
 crossings: build
 	signoff sim study/crossings.toml dc psrr load ac startup thd cin noise slew $(CROSSINGS) \

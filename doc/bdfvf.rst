@@ -941,7 +941,7 @@ Guard-ring check
 Schematic against extraction
 ----------------------------
 
-Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` in CI on commit cd53c35 and the schematic column from ``signoff sim signoff/bdfvf.toml BENCH --schematic`` on the same sizing (``designs/bdfvf.toml``, MN12 at a quarter unit), at the three corners of the specification. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls. The stretch rows of both are under "Stretch rows".
+Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores) and the schematic column from ``signoff sim signoff/bdfvf.toml BENCH --schematic`` on the same sizing (``designs/bdfvf.toml``, MN12 at a quarter unit), at the three corners of the specification. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls. The stretch rows of both are under "Stretch rows".
 
 .. list-table::
    :header-rows: 1
@@ -974,7 +974,7 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``startup_bias``
      - 0.9 to 1.1
      - 0.984 to 1.018 (least at ff, -40 C, 1.98 V, 1.5 V)
-     - 0.961 to 1.012 (least at ss, -40 C, 1.98 V, 1.1 V)
+     - 0.972 to 1.022 (least at ss, -40 C, 1.98 V, 1.1 V)
      - 
    * - ``psrr``
      - at least 30 dB
@@ -984,7 +984,7 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``load_regulation``
      - at most 15 mV
      - 6.00 mV (ss, -40 C, 1.62 V, 1.5 V)
-     - 6.37 mV (tt, -40 C, 1.98 V, 1.1 V)
+     - 7.03 mV (ff, -40 C, 1.98 V, 1.1 V)
      - 
    * - ``bandwidth``
      - at least 1 MHz
@@ -994,15 +994,15 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
    * - ``stability``
      - at most 3 dB
      - 1.34 dB (ss, 125 C, 1.62 V, 1.5 V, il -10 uA)
-     - 1.57 dB (ff, 125 C, 1.98 V, 1.1 V, il 0)
+     - 1.56 dB (ff, 125 C, 1.98 V, 1.1 V, il 0)
      - 
    * - ``input_current``
      - at most 100 pA
      - 0.76 pA (ff, 27 C, 1.62 V)
-     - 0.11 pA (ff, 27 C, 1.62 V)
+     - 0.13 pA (ff, 27 C, 1.62 V)
      - 
 
-One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. Load regulation rises by 0.4 mV and moves to tt, -40 C, 1.98 V. The peaking rises by 0.23 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current falls from 0.76 pA to 0.11 pA because the extracted devices carry the drawn source and drain areas, which the schematic leaves to the model's defaults. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 295 mV against 181 mV on the schematic, and it rings for a few periods before it settles (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
+One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. Load regulation rises by 1.0 mV and moves to ff, -40 C, 1.98 V, where the reading depends on the step size and the solver (see "Benches"). The peaking rises by 0.22 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current reads 0.76 pA on the schematic and 0.13 pA on the extraction, both under ngspice's current tolerance of 1 pA (see "Benches"), so the two say only that the current is that small. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 295 mV against 181 mV on the schematic, and it rings for a few periods before it settles (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
 
 .. figure:: bdfvf_transfer.png
 
@@ -1015,7 +1015,7 @@ One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, be
 Stretch rows
 ------------
 
-The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit cd53c35, the falling slopes from the log of the ``slew`` post of the same run. The crossings are under "Crossings".
+The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores), the falling slopes from the log of the ``slew`` post of the same run. The crossings are under "Crossings".
 
 .. list-table:: Stretch rows on the extracted block
    :header-rows: 1
@@ -1028,13 +1028,13 @@ The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven 
    * - ``thd`` (%)
      - at most 0.08
      - 0.445
-     - 0.701
-     - 0.233
+     - 0.700
+     - 0.232
    * - ``input_capacitance`` (fF)
      - at most 9.3
      - 1362
      - 1466
-     - 1198
+     - 1196
    * - ``noise`` (nV/rtHz)
      - at most 880
      - 670
@@ -1042,9 +1042,9 @@ The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven 
      - 556
    * - ``slew_rate`` (V/us, rising)
      - at least 1.9
-     - 0.467
+     - 0.466
      - 0.362
-     - 0.666
+     - 0.665
    * - falling slope (V/us)
      - 
      - 4.79
@@ -1150,12 +1150,14 @@ The first of these runs, on the block with MN12 at one whole unit, missed ``load
      - 0.391 (-40 C, 1.62 V)
      - 0.472 (-40 C, 1.62 V)
 
-Every binding row holds at every crossing but the quiescent current. That row misses everywhere already, and the crossings take it from 9.42 uA (the worst of the signed-off corners) to 10.19 uA at ``ss_low_rc``, 125 C, 1.98 V, where the low resistance of res_xhigh_po raises Ib (7.42 uA at ss with high resistance and capacitance at the same temperature and supply). This figure stands in the reason of its pending row. At 125 C the ``dc`` bench reads 1.24 nA to 1.26 nA into the input at every crossing, nearly all of it the leakage of the MP1 well to the substrate. The row holds the input current at 27 C only, where it is 0.11 pA at worst.
+Every binding row holds at every crossing but the quiescent current. That row misses everywhere already, and the crossings take it from 9.42 uA (the worst of the signed-off corners) to 10.19 uA at ``ss_low_rc``, 125 C, 1.98 V, where the low resistance of res_xhigh_po raises Ib (7.42 uA at ss with high resistance and capacitance at the same temperature and supply). This figure stands in the reason of its pending row. At 125 C the ``dc`` bench reads 1.24 nA to 1.26 nA into the input at every crossing, nearly all of it the leakage of the MP1 well to the substrate. The row holds the input current at 27 C only, where it reads 0.11 pA at worst, under ngspice's current tolerance of 1 pA.
+
+The crossing ``ff_high_rc``, where the block once missed a binding row, is again a corner of ``signoff/bdfvf.toml``, so CI holds every row there. It was taken out of CI at commit d124ea9, when ``bash .ci/run`` with it among the corners took 3,957 s under ``taskset -c 0,1`` (commit 0db2327), and came back once the KLU solver (commit 9520d4d) had halved each run (see "Budget"). Its column above comes from the crossing runs on commit 7f433a8.
 
 Faults
 ------
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, rebuilds there and judges. The figures come from the fault runs of ``signoff run signoff/bdfvf.toml`` in CI on commit cd53c35, on the extracted block, each fault run alone in its own copy. Every ngspice log of those runs ends clean, with no error, no singular matrix and no failed stepping. A few operating points needed dynamic gmin stepping, which completed.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, rebuilds there and judges. The figures come from the fault runs of ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores), on the extracted block, each fault run alone in its own copy. Every ngspice log of those runs ends clean, with no error, no singular matrix and no failed stepping. A few operating points needed dynamic gmin stepping, which completed.
 
 .. list-table::
    :header-rows: 1
@@ -1252,7 +1254,7 @@ Every binding row runs on the R/C extraction of the block, which holds 151 MOS f
      - 
      - 3
 
-The first five benches were timed on the layout before MN12 fell to a quarter unit, with the ``dc`` bench in steps of 50 mV, and the four stretch benches on the present one, at tt only. In steps of 0.1 V a ``dc`` run takes about a third less (see "Benches"). The mismatch row, 360 ``dc`` runs, is the largest single cost, followed by the ``ac`` runs of ``stability`` and the ``load`` runs, whose 54 runs under ``mn4_diode_open_load`` are slower than the clean ones (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V). The crossings of "Crossings" run outside CI, because the first run of the four corners with ``ff_high_rc`` took 3,957 s under ``taskset -c 0,1`` (commit 0db2327), past the 60 minutes of CI.
+The first five benches were timed on the layout before MN12 fell to a quarter unit, with the ``dc`` bench in steps of 50 mV, and the four stretch benches on the present one, at tt only. In steps of 0.1 V a ``dc`` run takes about a third less (see "Benches"). The mismatch row, 360 ``dc`` runs, is the largest single cost, followed by the ``ac`` runs of ``stability`` and the ``load`` runs, whose 54 runs under ``mn4_diode_open_load`` are slower than the clean ones (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V). The crossings ``ss_low_rc``, ``sf`` and ``fs`` run outside CI, and ``ff_high_rc`` is a corner of the configuration (see "Crossings").
 
 .. list-table:: Step times of ``bash .ci/run`` on a clean clone with an empty HOME (s)
    :header-rows: 1
@@ -1291,7 +1293,7 @@ The benches are plain ngspice decks in ``benches/``. Each instantiates the block
 
 Every bench starts its solutions from ``.nodeset`` estimates of ``out``, ``g``, ``y``, ``w``, ``f``, ``nb``, ``r``, ``d`` and ``e``. The estimates are straight-line fits over temperature to the schematic's operating points at every corner, and a parameter ``tn`` takes the run's temperature through ``alterparam`` and ``reset`` before the first solution. They are needed for two reasons. The voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body, and the extracted block needs dynamic gmin stepping at every operating point without them (in study runs on the first layout, not kept in the project, an ``op`` of the extracted block at ss, -40 C, 1.62 V, Vin = 1.1 V took 14.2 s with estimates of ``r``, ``d`` and ``e`` only and 1.7 s with all of them).
 
-Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps.
+Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps. At a few conditions the longer steps make the reading depend on the solver. At ff, -40 C, 1.98 V, Vin = 1.1 V, the row's worst, KLU reads 7.03 mV and Sparse 1.3 4.76 mV (CI runs of commits 9520d4d and cd53c35), both under the 15 mV limit.
 
 Every bench runs with ngspice's KLU solver (``options = "klu"`` under ``[spice]`` in ``signoff/bdfvf.toml``), which takes about half the time of Sparse 1.3 on the extracted block. From the decks of the CI run of commit de73156 at tt, -40 C, 1.62 V, Vin = 1.1 V, one run on one core took 3.6 s against 6.4 s (``load``), 2.1 s against 4.5 s (``ac``), 4.1 s against 9.1 s (``startup``) and 2.2 s against 3.4 s (``psrr``), and the ``dc`` run at tt, 27 C, 1.8 V 2.4 s against 4.2 s. Every figure of those runs came out the same to at least seven digits but the current into the input at 27 C, 0.115 pA with KLU against 0.099 pA with Sparse 1.3 at tt, 27 C, 1.8 V. That current lies under ngspice's default current tolerance (``abstol``, 1 pA), which a solution meets whatever the solver, so below about 1 pA the figure says only that the current is that small. The row's limit is a hundred times the tolerance.
 

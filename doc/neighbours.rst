@@ -91,7 +91,7 @@ Sizing
 Figures
 -------
 
-``python -m blubuffersizer benches`` writes one ``dc``, ``psrr`` and ``ac`` deck for each design into ``benches/neighbours/``. The ``dc`` deck prints Vout - Vin, the supply current and \|current into the input\| from one operating point at each of the design's three inputs, ``psrr`` the least rejection of VDD from 1 Hz to 100 kHz and ``ac`` the first -3 dB point, both at the middle input. The decks of the neighbours set ``gmin`` to 1e-15 S. The block is compared on its own ``dc``, ``psrr`` and ``ac`` benches at 1.8 V, whose ``dc`` bench prints Vout - Vin at 1.1 V, 1.3 V and 1.5 V, and its PSRR and bandwidth are taken at both ends of its range, 1.1 V and 1.5 V. ``signoff/bdfvf.toml`` holds all of them as stretch rows without limits, so ``signoff run`` prints them on every run and nothing gates on them. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit cd53c35, at tt, ss and ff, with the block R/C-extracted and the neighbours as schematics. Each entry is the worst over the three corners and three temperatures, with where it falls.
+``python -m blubuffersizer benches`` writes one ``dc``, ``psrr`` and ``ac`` deck for each design into ``benches/neighbours/``. The ``dc`` deck prints Vout - Vin, the supply current and \|current into the input\| from one operating point at each of the design's three inputs, ``psrr`` the least rejection of VDD from 1 Hz to 100 kHz and ``ac`` the first -3 dB point, both at the middle input. The decks of the neighbours set ``gmin`` to 1e-15 S. The block is compared on its own ``dc``, ``psrr`` and ``ac`` benches at 1.8 V, whose ``dc`` bench prints Vout - Vin at 1.1 V, 1.3 V and 1.5 V, and its PSRR and bandwidth are taken at both ends of its range, 1.1 V and 1.5 V. ``signoff/bdfvf.toml`` holds all of them as stretch rows without limits, so ``signoff run`` prints them on every run and nothing gates on them. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores), at tt, ss and ff, with the block R/C-extracted and the neighbours as schematics. Each entry is the worst over the three corners and three temperatures, with where it falls.
 
 .. list-table:: The block and its neighbours at 1.8 V
    :header-rows: 1
@@ -147,8 +147,8 @@ Figures
      - 7.48
      - 7.48
    * - greatest \|input current\| (pA)
-     - 1,256 (ff, 125 C); 0.11 at 27 C
-     - 21,220 (ff, 125 C); 0.13 at 27 C
+     - 1,256 (ff, 125 C); 0.13 at 27 C
+     - 21,220 (ff, 125 C); 1.8 at 27 C
      - below 0.001
      - 122,700 (ss, 125 C); 10,030 at 27 C
 
@@ -159,7 +159,7 @@ The BDFVF has no level shift because its input is the bulk of MP1, not its gate.
 
 The DTMOS follower lowers its threshold by biasing its bulk forward, so its VSG, and its offset, is about 0.2 V smaller than the plain follower's. The price is its input current. The bulk is the input, and the source-to-well junction of the follower is forward biased by VSG, so the input supplies the junction's current: 36 pA to 10 nA over the corners and inputs at 27 C, and 123 nA at ss, 125 C, Vin = 0.71 V, where the saturation current of the junction outweighs the smaller VSG of the hot corner. The tables predict it. At the middle input, tt, 27 C, the pfet table's bulk current gives 1.233 nA against 1.247 nA from ngspice, and its worst over the corners, temperatures and inputs, 120.6 nA at ss, 125 C, Vin = 0.71 V, lies 1.7 % under ngspice's 122.7 nA at the same point (notes ``junction_*`` of ``designs/neighbours/dtmos.toml``). The same forward junction is the emitter of a vertical pnp into the substrate, which the MOS model does not hold. The substrate table, solved from the kit's two pnp cells and scaled to the ten drawn sources, puts its collector current at 0.032 nA at the middle input, tt, 27 C and 5.7 nA at the worst point above (notes ``substrate_*``). That current leaves the output for the substrate, and the base current of the pnp is part of the junction current already counted, so the two are given side by side and not added. The schematics hold no pnp.
 
-The neighbours' netlists give every finger the source and drain diffusion that the tables draw (0.29 um by the finger width). Without it the kit's pfet model passes an unphysical forward junction current that grows toward cold: 4.7 uA into the DTMOS input at ss, -40 C in a first run of these benches, and 0.28 uA in one 10/0.15 finger at tt, -40 C with 0.47 V forward against 4.4 pA with the diffusion drawn (ngspice operating points). The class-AB block is judged on its extraction, which holds the drawn diffusion. The BDFVF also drives a bulk, but MP1's source-to-well junction sits at zero bias, so its input current is the leakage of the well, 0.08 pA to 0.11 pA at 27 C and 1.26 nA at 125 C. The class-A BDFVF, a schematic of the core's 10 um fingers with their diffusion, leaks 21 nA at 125 C from the same well. Neither class-A figure holds a well junction to the substrate, because the neighbour has no drawn well.
+The neighbours' netlists give every finger the source and drain diffusion that the tables draw (0.29 um by the finger width). Without it the kit's pfet model passes an unphysical forward junction current that grows toward cold: 4.7 uA into the DTMOS input at ss, -40 C in a first run of these benches, and 0.28 uA in one 10/0.15 finger at tt, -40 C with 0.47 V forward against 4.4 pA with the diffusion drawn (ngspice operating points). The class-AB block is judged on its extraction, which holds the drawn diffusion. The BDFVF also drives a bulk, but MP1's source-to-well junction sits at zero bias, so its input current is the leakage of the well, 0.11 pA to 0.13 pA at 27 C, under ngspice's current tolerance of 1 pA, and 1.26 nA at 125 C. The class-A BDFVF, a schematic of the core's 10 um fingers with their diffusion, leaks 21 nA at 125 C from the same well. Neither class-A figure holds a well junction to the substrate, because the neighbour has no drawn well.
 
 The class-A BDFVF follows as well as the class-AB block, and its current stays within 0.3 % of the target because its bias mirrors an ideal reference, where the block's own reference moves with the resistor and the temperature. Its rejection of the supply is about 22 dB worse than the class-AB block's (20.0 dB against 41.8 dB at worst, the block's at the top of its range). These runs do not show by which path the ripple reaches its output. The pfet followers reject the supply best (48.8 dB and 51.7 dB), because the output is held one VSG above the input and the current source's output resistance stands between it and ``vdd``.
 
