@@ -925,6 +925,8 @@ Layout of the block
 
 ``python -m blubuffersizer layout`` draws the top cell ``bdfvf`` (``blubuffersizer/layout/block.py``) from ``designs/bdfvf.toml`` beside the central cells, which it places as they are signed off on their own. The floorplan is a row of modules at the bottom, a channel of met4 tracks above it and a row of MiM capacitors at the top, all inside one p-tap ring on ``vss``.
 
+The spines of the bias banks and the tracks of the channel are assigned to nets in the order of their names. Up to commit 2bbf580 that order followed Python's sets of net names, which change with the hash seed of each run, so two builds of the same sizing could be wired differently and read differently after extraction. The CI runs of commits cd53c35 and 9520d4d, both on the three corners of the specification, read 4.76 mV and 7.03 mV of load regulation at ff, -40 C, 1.98 V, Vin = 1.1 V, and the run of 2bbf580 13.66 mV at ``ff_high_rc``, -40 C, 1.98 V, Vin = 1.1 V, while the other rows moved by less than 1e-3 of their figures. ``tests/test_layout_block.py`` draws the block under three hash seeds and requires the same shapes and labels.
+
 - ``bdfvf_pair`` sits at the left with ``bdfvf_mirror`` under it. The mirror is shifted so that its gate spine (``y``) lies on the line of the pair's ``y`` spine, and both ``y`` and ``g`` run straight up on met3 from the mirror into the pair. The ``y`` wire leaves the gate spine of the mirror, on the gate-line side of the strap from MN4C's drain, so cutting that strap isolates only the MN4C drains (``test_y_leaves_the_mirror_on_the_gate_line_side``).
 - The NMOS bias bank (MN6, MN6C, MN10, MN12, MNB, MNR5, MNR1) and the PMOS bias bank (MP3, MP7, MP8, MP9, MPR1 to MPR4, MPS) sit to the right. Each bank stacks one row per gate net and finger width with the push and copy rows at the top, next to the channel, folds a row whose gates add up to more than 16 um (a series chain may break between rows), puts a dummy of at most 2 um at both ends of every row and has its own tap ring. Rows that short keep every diffusion within the 15 um of LU.2 from the bank's tap ring wherever the row sits in the stack; the longer rows of attempt d broke that rule in the middle of a tall bank. The PMOS bank is one n-well on ``vdd``, so the block has three n-wells (``in``, ``out`` and ``vdd``). A bank's bulk net leaves it on a spine only where a gate of the other bank needs it (the gate of MPK on ``vss`` in scheme d).
 - The four iref bodies sit at the right, every second one flipped so that each join between them is a short met2 jumper at one end. The last body ends on its own ring.
@@ -1002,7 +1004,7 @@ Every binding row holds on the R/C-extracted block but ``quiescent_current``, wh
      - 0.13 pA (ff, 27 C, 1.62 V)
      - 
 
-One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. Load regulation rises by 1.0 mV and moves to ff, -40 C, 1.98 V, where the reading depends on the step size and the solver (see "Benches"). The peaking rises by 0.22 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current reads 0.76 pA on the schematic and 0.13 pA on the extraction, both under ngspice's current tolerance of 1 pA (see "Benches"), so the two say only that the current is that small. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 295 mV against 181 mV on the schematic, and it rings for a few periods before it settles (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
+One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, because the extraction adds 2.3 pF of wiring capacitance (``bdfvf.wiring_fF``), of which 0.62 pF sits on ``out`` beside the 10 pF load. Load regulation rises by 1.0 mV and moves to ff, -40 C, 1.98 V, where the reading also depends on the wiring of the build (see "Layout of the block"). The peaking rises by 0.22 dB and moves from the slow corner to the fast hot one, because the finger metal of the pair couples ``x1`` to ``y`` and ``x2`` to ``g`` (about 0.2 pF each), which CYO was sized against (see "Whole block"). The input current reads 0.76 pA on the schematic and 0.13 pA on the extraction, both under ngspice's current tolerance of 1 pA (see "Benches"), so the two say only that the current is that small. The load step also differs beyond the rows: after the step to +10 uA the extracted output dips 295 mV against 181 mV on the schematic, and it rings for a few periods before it settles (``doc/bdfvf_load_step.png``). Both are settled within 0.2 mV 15 us after the edge.
 
 .. figure:: bdfvf_transfer.png
 
@@ -1212,49 +1214,49 @@ Every binding row runs on the R/C extraction of the block, which holds 151 MOS f
      - 4.61
      - 4.46
      - 4.57
-     - 27, 360 mismatch samples and 27 under ``mp2_half_width``
+     - 36, 360 mismatch samples and 36 under ``mp2_half_width``
    * - ``load``
      - 9.25
      - 9.47
      - 9.80
-     - 54 and 54 under ``mn4_diode_open_load``
+     - 72 and 72 under ``mn4_diode_open_load``
    * - ``startup``
      - 6.04
      - (not a condition of the row)
      - 6.66
-     - 24 and 24 under ``startup_removed``
+     - 32 and 32 under ``startup_removed``
    * - ``ac``
      - 3.02
      - 3.08
      - 2.93
-     - 216 (``bandwidth`` at no load, ``stability`` at three loads)
+     - 288 (``bandwidth`` at no load, ``stability`` at three loads)
    * - ``psrr``
      - 2.16
      - 2.13
      - 2.13
-     - 54
+     - 72
    * - ``thd``
      - 
      - 30.1
      - 
-     - 3
+     - 4
    * - ``slew``
      - 
      - 20.2
      - 
-     - 3
+     - 4
    * - ``cin``
      - 
      - 18.0
      - 
-     - 3
+     - 4
    * - ``noise``
      - 
      - 3.1
      - 
-     - 3
+     - 4
 
-The first five benches were timed on the layout before MN12 fell to a quarter unit, with the ``dc`` bench in steps of 50 mV, and the four stretch benches on the present one, at tt only. In steps of 0.1 V a ``dc`` run takes about a third less (see "Benches"). The mismatch row, 360 ``dc`` runs, is the largest single cost, followed by the ``ac`` runs of ``stability`` and the ``load`` runs, whose 54 runs under ``mn4_diode_open_load`` are slower than the clean ones (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V). The crossings ``ss_low_rc``, ``sf`` and ``fs`` run outside CI, and ``ff_high_rc`` is a corner of the configuration (see "Crossings").
+The first five benches were timed on the layout before MN12 fell to a quarter unit, with the ``dc`` bench in steps of 50 mV, and the four stretch benches on the present one, at tt only. All of them ran with Sparse 1.3. In steps of 0.1 V a ``dc`` run takes about a third less, and the KLU solver that the benches now use about half again (see "Benches"). The mismatch row, 360 ``dc`` runs, is the largest single cost, followed by the ``ac`` runs of ``stability`` and the ``load`` runs, whose 72 runs under ``mn4_diode_open_load`` are slower than the clean ones (16 s in the one case timed, at ff, 125 C, 1.62 V, Vin = 1.5 V). The crossings ``ss_low_rc``, ``sf`` and ``fs`` run outside CI, and ``ff_high_rc`` is a corner of the configuration (see "Crossings").
 
 .. list-table:: Step times of ``bash .ci/run`` on a clean clone with an empty HOME (s)
    :header-rows: 1
@@ -1293,7 +1295,7 @@ The benches are plain ngspice decks in ``benches/``. Each instantiates the block
 
 Every bench starts its solutions from ``.nodeset`` estimates of ``out``, ``g``, ``y``, ``w``, ``f``, ``nb``, ``r``, ``d`` and ``e``. The estimates are straight-line fits over temperature to the schematic's operating points at every corner, and a parameter ``tn`` takes the run's temperature through ``alterparam`` and ``reset`` before the first solution. They are needed for two reasons. The voltage coefficient of the kit's res_xhigh_po model admits a second operating point with kilovolts across the body, and the extracted block needs dynamic gmin stepping at every operating point without them (in study runs on the first layout, not kept in the project, an ``op`` of the extracted block at ss, -40 C, 1.62 V, Vin = 1.1 V took 14.2 s with estimates of ``r``, ``d`` and ``e`` only and 1.7 s with all of them).
 
-Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps. At a few conditions the longer steps make the reading depend on the solver. At ff, -40 C, 1.98 V, Vin = 1.1 V, the row's worst, KLU reads 7.03 mV and Sparse 1.3 4.76 mV (CI runs of commits 9520d4d and cd53c35), both under the 15 mV limit.
+Under signoff's compatibility mode every point of a DC sweep is a fresh solution, so the ``dc`` bench solves one operating point per input level and the ``load`` bench replaces the DC sweep of the load by a slow ramp in its transient. The ramp from +10 uA to -10 uA takes 40 us and is held 5 us at its end. On the extracted block at tt, 27 C, Vin = 1.3 V the deviation over the ramp (-2.96 mV) lies within 0.12 mV of the deviation 15 us after the fast step to +10 uA (-3.08 mV, ``python -m blubuffersizer plots``). A faster ramp overshoots near the point where MP3 turns on, which only raises ``reg_mv``. The transient of the ``load`` bench takes steps of up to 1 us. In one pair of runs on the extracted block at ss, -40 C, 1.62 V, Vin = 1.5 V, it read 6.04 mV where steps of up to 200 ns read 5.76 mV, and it took about a third less time. The ringing after the step still sets its own short steps.
 
 Every bench runs with ngspice's KLU solver (``options = "klu"`` under ``[spice]`` in ``signoff/bdfvf.toml``), which takes about half the time of Sparse 1.3 on the extracted block. From the decks of the CI run of commit de73156 at tt, -40 C, 1.62 V, Vin = 1.1 V, one run on one core took 3.6 s against 6.4 s (``load``), 2.1 s against 4.5 s (``ac``), 4.1 s against 9.1 s (``startup``) and 2.2 s against 3.4 s (``psrr``), and the ``dc`` run at tt, 27 C, 1.8 V 2.4 s against 4.2 s. Every figure of those runs came out the same to at least seven digits but the current into the input at 27 C, 0.115 pA with KLU against 0.099 pA with Sparse 1.3 at tt, 27 C, 1.8 V. That current lies under ngspice's default current tolerance (``abstol``, 1 pA), which a solution meets whatever the solver, so below about 1 pA the figure says only that the current is that small. The row's limit is a hundred times the tolerance.
 

@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import gdstk
 import pytest
 
@@ -142,3 +146,29 @@ def test_bias_rows_keep_the_centre_within_the_latch_up_distance(sizing):
 def test_a_scheme_without_a_drawing_is_refused():
     with pytest.raises(block.BlockError, match="drawn for schemes b and d, not a"):
         block.draw(design.load(ROOT / "designs" / "attempts" / "a.toml"))
+
+
+def test_the_block_is_drawn_the_same_whatever_the_hash_seed(tmp_path):
+    # the channel and the bank spines are assigned from sets of net names, so
+    # an order left to the hash seed would move wires between two builds
+    script = (
+        "import hashlib, sys\n"
+        "from blubuffersizer import design\n"
+        "from blubuffersizer.layout import block\n"
+        "top = [c for c in block.draw(design.load()).cells if c.name == 'bdfvf'][0]\n"
+        "shapes = [(p.layer, p.datatype, p.points.round(4).tolist()) for p in top.polygons]\n"
+        "labels = [(l.text, tuple(l.origin)) for l in top.labels]\n"
+        "print(hashlib.md5(repr((shapes, labels)).encode()).hexdigest())\n"
+    )
+    found = set()
+    for seed in ("1", "2", "3"):
+        result = subprocess.run(
+            [sys.executable, "-c", script],
+            cwd=ROOT,
+            env={**os.environ, "PYTHONHASHSEED": seed},
+            capture_output=True,
+            text=True,
+            check=True,
+        )
+        found.add(result.stdout.strip())
+    assert len(found) == 1

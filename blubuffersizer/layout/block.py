@@ -174,8 +174,10 @@ def spine_places(rows, nets):
     offsets = slots(4 * len(nets) + 8)
     places = {}
     taken = set()
-    gates = sorted({gate_net(row) for row in rows} & set(nets), key=lambda net: min(
-        row.bar[1] - row.bar[0] for row in rows if gate_net(row) == net))
+    # nets come as sets, so every order here is fixed by name as well, and
+    # the layout does not change with Python's hash seed
+    gates = sorted({gate_net(row) for row in rows} & set(nets), key=lambda net: (min(
+        row.bar[1] - row.bar[0] for row in rows if gate_net(row) == net), net))
     for net in gates:
         bars = [
             (row.bar[0] - row.width / 2, row.bar[1] - row.width / 2)
@@ -191,7 +193,7 @@ def spine_places(rows, nets):
                 break
         else:
             raise BlockError(f"no spine over the gate bar of {net}")
-    for net in nets:
+    for net in sorted(nets):
         if net in places:
             continue
         offset = next(offset for offset in offsets if offset not in taken)
