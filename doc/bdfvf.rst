@@ -943,7 +943,7 @@ Guard-ring check
 Schematic against extraction
 ----------------------------
 
-Every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The extracted column comes from ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores) and the schematic column from ``signoff sim signoff/bdfvf.toml BENCH --schematic`` on the same sizing (``designs/bdfvf.toml``, MN12 at a quarter unit), at the three corners of the specification. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls. The stretch rows of both are under "Stretch rows".
+At the three corners of the specification every binding row holds on the R/C-extracted block but ``quiescent_current``, which misses on the schematic by the same amount. The fourth corner of the configuration, ``ff_high_rc``, is under "Crossings". The extracted column comes from ``signoff run signoff/bdfvf.toml`` on commit 8a06091 (the same figures at these corners as the CI run of commit 9520d4d) and the schematic column from ``signoff sim signoff/bdfvf.toml BENCH --schematic`` on the same sizing (``designs/bdfvf.toml``, MN12 at a quarter unit), at the three corners of the specification. Each entry is the worst figure over every corner and condition of the row, with the corner, temperature, supply and input where it falls. The stretch rows of both are under "Stretch rows".
 
 .. list-table::
    :header-rows: 1
@@ -1017,7 +1017,7 @@ One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, be
 Stretch rows
 ------------
 
-The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores), the falling slopes from the log of the ``slew`` post of the same run. The crossings are under "Crossings".
+The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores), the falling slopes from the log of the ``slew`` post of the same run. The run of commit 8a06091 gives the same figures at these corners and, at ``ff_high_rc`` (125 C, 1.98 V), 0.560 % of distortion, 1316 fF and a rising slope of 0.412 V/us. The crossings are under "Crossings".
 
 .. list-table:: Stretch rows on the extracted block
    :header-rows: 1
@@ -1152,14 +1152,14 @@ The first of these runs, on the block with MN12 at one whole unit, missed ``load
      - 0.391 (-40 C, 1.62 V)
      - 0.472 (-40 C, 1.62 V)
 
-Every binding row holds at every crossing but the quiescent current. That row misses everywhere already, and the crossings take it from 9.42 uA (the worst of the signed-off corners) to 10.19 uA at ``ss_low_rc``, 125 C, 1.98 V, where the low resistance of res_xhigh_po raises Ib (7.42 uA at ss with high resistance and capacitance at the same temperature and supply). This figure stands in the reason of its pending row. At 125 C the ``dc`` bench reads 1.24 nA to 1.26 nA into the input at every crossing, nearly all of it the leakage of the MP1 well to the substrate. The row holds the input current at 27 C only, where it reads 0.11 pA at worst, under ngspice's current tolerance of 1 pA.
+In these runs every binding row held at every crossing but the quiescent current. That row misses everywhere already, and the crossings take it from 9.42 uA (the worst of the signed-off corners) to 10.19 uA at ``ss_low_rc``, 125 C, 1.98 V, where the low resistance of res_xhigh_po raises Ib (7.42 uA at ss with high resistance and capacitance at the same temperature and supply). This figure stands in the reason of its pending row. At 125 C the ``dc`` bench reads 1.24 nA to 1.26 nA into the input at every crossing, nearly all of it the leakage of the MP1 well to the substrate. The row holds the input current at 27 C only, where it reads 0.11 pA at worst, under ngspice's current tolerance of 1 pA.
 
-The crossing ``ff_high_rc``, where the block once missed a binding row, is again a corner of ``signoff/bdfvf.toml``, so CI holds every row there. It was taken out of CI at commit d124ea9, when ``bash .ci/run`` with it among the corners took 3,957 s under ``taskset -c 0,1`` (commit 0db2327), and came back once the KLU solver (commit 9520d4d) had halved each run (see "Budget"). Its column above comes from the crossing runs on commit 7f433a8.
+The crossing ``ff_high_rc``, where the block once missed a binding row, is again a corner of ``signoff/bdfvf.toml``, so CI runs every row there. It was taken out of CI at commit d124ea9, when ``bash .ci/run`` with it among the corners took 3,957 s under ``taskset -c 0,1`` (commit 0db2327), and came back once the KLU solver (commit 9520d4d) had halved each run (see "Budget"). Its column above comes from the crossing runs on commit 7f433a8, on a wiring of the block that the hash seed of that build chose (see "Layout of the block"). On the one wiring drawn now, ``signoff run`` on commit 8a06091 reads ``load_regulation`` at 19.03 mV at -40 C, 1.98 V, Vin = 1.5 V, past its 15 mV limit, ``startup_bias`` from 0.995 to 1.029 and the input current at 0.126 pA, and every other binding row within 1 % of the column above. The miss stands in ``signoff/pending`` with its figure, and with it the fault ``mn4_diode_open_load``, which cannot break a row that already fails.
 
 Faults
 ------
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, rebuilds there and judges. The figures come from the fault runs of ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores), on the extracted block, each fault run alone in its own copy. Every ngspice log of those runs ends clean, with no error, no singular matrix and no failed stepping. A few operating points needed dynamic gmin stepping, which completed.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, rebuilds there and judges. The figures come from the fault runs of ``signoff run signoff/bdfvf.toml`` on commit 8a06091, at the four corners of the configuration, and for ``mn4_diode_open_load`` from the CI run of commit 9520d4d at the three corners of the specification, because ``load_regulation`` now misses at ``ff_high_rc`` on the clean block, so that fault cannot be judged and stands in ``signoff/pending``. Each fault runs alone in its own copy of the extracted block. Every ngspice log of those runs ends clean, with no error, no singular matrix and no failed stepping. A few operating points needed dynamic gmin stepping, which completed.
 
 .. list-table::
    :header-rows: 1
@@ -1171,7 +1171,7 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
    * - ``mp2_half_width``
      - MP2 and MP2C, which share diffusion, at 20 um per finger in ``designs/bdfvf.toml``, which the netlist writer and the layout both read
      - ``spec:follower_error``
-     - 132.8 mV to 146.9 mV over the 27 conditions, worst at ff, 27 C, 1.98 V (at most 40 mV)
+     - 132.8 mV to 146.9 mV over the 36 conditions, worst at ff, 27 C, 1.98 V (at most 40 mV)
    * - ``mn4_diode_open_lvs``
      - the strap from MN4C's drain to the mirror's gate line left out of ``blubuffersizer/layout/mirror.py``
      - ``lvs:bdfvf_mirror``
@@ -1187,7 +1187,7 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
    * - ``startup_removed``
      - MPS left out of the reference in ``blubuffersizer/netlist.py``, which the netlist writer and the layout both read
      - ``spec:startup_bias``
-     - 1.5e-5 to 2.9e-3 over the 24 conditions (at least 0.9); the reference stays dead after the ramp
+     - 1.5e-5 to 4.1e-3 over the 32 conditions (at least 0.9); the reference stays dead after the ramp
    * - ``guard_ring_deleted``
      - the guard ring left out of ``blubuffersizer/layout/block.py``
      - ``python -m blubuffersizer ringcheck``
@@ -1262,31 +1262,35 @@ The first five benches were timed on the layout before MN12 fell to a quarter un
    :header-rows: 1
 
    * - step
-     - 8 cores, this layout
-     - 8 cores, first layout
-     - 2 cores (``taskset -c 0,1``), first layout
+     - 8 cores, commit 2bbf580
+     - 2 cores (``taskset -c 0,1``), commit a9cd3b0
+     - 8 cores, commit cd53c35 (Sparse 1.3)
    * - install
-     - 24
-     - 22
-     - 21
+     - 25
+     - 25
+     - 34
    * - build (tables, sizings, netlists, GDS, ring check)
-     - 82
-     - 63
-     - 160
+     - 125
+     - 311
+     - 216
    * - tests
-     - 246
-     - 189
-     - 188
+     - 139
+     - 330
+     - 202
    * - ``signoff run signoff/bdfvf.toml``
-     - 1081
-     - 716
-     - 1700
+     - 501 (spec 290, faults 210)
+     - 1383 (spec 1116, faults 266)
+     - 1393 (spec 768, faults 623)
+   * - ``signoff run signoff/retention.toml``
+     - 6
+     - 6
+     - 6
    * - total
-     - 1433
-     - 990
-     - 2069
+     - 796
+     - 2055
+     - 1851
 
-The first column comes from the run of commit 741e971 (bias rows stacked with the push rows at the top, 15 table lengths, the attempts of scheme d sized in the build), with the ``spec`` check at 458 s and the ``faults`` check at 623 s, and it ended in ``SIGNOFF OPEN`` with every fault caught. The other two columns come from the runs of commits 5154054 and 2edc386 on the first layout, where the ``spec`` check took 322 s on 8 cores and 1276 s on 2, and the ``faults`` check 393 s and 423 s, so the time of the faults is set by work that runs one step after another rather than by the cores. The retention bench is not built yet, so its 6 minutes on 8 cores and 12 minutes on 2 cores in the plan stand unmeasured.
+Every column ended in ``SIGNOFF OPEN`` for both configurations. Commits 2bbf580 and a9cd3b0 run the four corners of ``signoff/bdfvf.toml`` (``ff_high_rc`` among them) with the KLU solver. They run the same work but for the wiring of the block, which the hash seed of the build chose at 2bbf580 (see "Layout of the block"), and at a9cd3b0 the fault ``mn4_diode_open_load`` still runs but stands open in ``signoff/pending``, while at 2bbf580 it was caught. Commit cd53c35 ran the three corners of the specification with Sparse 1.3, while the bitcell's margin study ran on two of the eight cores. The run of commit de73156 under ``taskset -c 0,1``, the last with Sparse 1.3, was stopped after its ``spec`` check had run for more than 32 minutes, behind 364 s of tables and 422 s of tests, so it would have passed the 60 minutes of CI. The table build is about half pfet tables, whose 29 steps of VBS reach the forward bias of the DTMOS neighbour. The retention configuration checks only the bitcell and the sleep switch so far. The plan's 5 minutes for the pattern bench at three corners and up to 9 minutes for ``pass_gate_open`` on 2 cores stand unmeasured.
 
 Benches
 -------
