@@ -32,13 +32,10 @@ def write_all(path=design.DEFAULT, folder=ROOT / "build" / "gds", names=None):
     array = sram.owns(path)
     family = SRAM_CELLS if array else tuple(name for name in BUILDERS if name not in SRAM_CELLS)
     names = list(names or family)
-    for name in names:
-        if name not in BUILDERS:
-            raise CellError(f"no cell {name}; the layout knows {', '.join(BUILDERS)}")
+    drawers = {name: builder(name) for name in names}
     strays = [name for name in names if name not in family]
     if strays:
         raise CellError(f"{path} does not size {', '.join(strays)}")
-    drawers = {name: builder(name) for name in names}
     sizing = sram.load(path) if array else design.load(path)
 
     # the layout draws what the schematic holds, so the schematic's checks
