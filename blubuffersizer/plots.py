@@ -21,7 +21,11 @@ VIN = 1.3
 RELTOL = 1e-5
 LEVELS = tuple(round(1.1 + 0.025 * step, 3) for step in range(17))
 
-# windows of benches/load.sp, in seconds, and the edge of the step
+# the load of the chart: -10 uA, a step to +10 uA at 10 us, held to 30 us,
+# and a ramp back to -10 uA, in place of the DC levels of benches/load.sp
+STEP_SOURCE = "iload out 0 dc 0 pwl(0 0 2u -10u 10u -10u 10.1u 10u 30u 10u 70u -10u 75u -10u)"
+
+# windows of that load, in seconds, from the edge of the step
 STEP = (10e-6, 25e-6)
 SETTLED = (25e-6, 30e-6)
 RAMP = (30e-6, 75e-6)
@@ -92,7 +96,12 @@ def transfer_deck(netlist, levels=LEVELS, cells_folder=CELLS_FOLDER, extracted=N
 def load_deck(netlist, cells_folder=CELLS_FOLDER, extracted=None, kit=None, benches=BENCHES):
     title = f"bdfvf load step of the {netlist} netlist at {CORNER}, {TEMP} C"
     lines = header(title, netlist, {"vdd": VDD, "vin": VIN}, cells_folder, extracted, kit)
-    lines += bench_circuit("load", benches)
+    circuit = bench_circuit("load", benches)
+    sources = [index for index, line in enumerate(circuit) if line.lower().startswith("iload ")]
+    if len(sources) != 1:
+        raise PlotError(f"the load bench in {benches} has {len(sources)} lines of iload, where the chart needs one")
+    circuit[sources[0]] = STEP_SOURCE
+    lines += circuit
     lines += [".control", "set num_threads=1", "alterparam tn = $temp", "reset", "op", "write rest.raw v(out)"]
     lines += ["save v(out) @iload[current]", "tran 200n 75u", "let il = @iload[current]", "write step.raw v(out) il"]
     lines += [".endc", ".end", ""]

@@ -45,7 +45,19 @@ def test_load_deck(netlist, extracted):
     assert ".param vdd=1.8 vin=1.3" in lines
     assert nodeset("load") in deck
     assert "iload out 0 dc 0 pwl(0 0 2u -10u 10u -10u 10.1u 10u 30u 10u 70u -10u 75u -10u)" in lines
+    assert [line for line in lines if line.startswith("iload ")] == [plots.STEP_SOURCE]
     assert lines.index("write rest.raw v(out)") < lines.index("tran 200n 75u") < lines.index("let il = @iload[current]")
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_load_bench_without_one_load_source_fails(tmp_path, extracted, count):
+    bench = (plots.BENCHES / "load.sp").read_text().splitlines()
+    source = next(line for line in bench if line.startswith("iload "))
+    kept = [line for line in bench if line != source]
+    kept[1:1] = [source] * count
+    (tmp_path / "load.sp").write_text("\n".join(kept) + "\n")
+    with pytest.raises(plots.PlotError, match=f"has {count} lines of iload, where the chart needs one"):
+        plots.load_deck("schematic", extracted=extracted, benches=tmp_path)
 
 
 @pytest.mark.parametrize("deck", [plots.transfer_deck, plots.load_deck])
