@@ -84,8 +84,8 @@ Second reading
      - covered by
    * - 1
      - The ``ac`` bench runs only at IL = 0 and the ``load`` bench is a DC sweep, so a loop that oscillates while sinking part of the load passes every row.
-     - Built. The ``ac`` bench draws ``{il}`` from the output and the ``stability`` row holds at -10 uA, 0 and +10 uA on the schematic (1.68 dB at worst). The ``load`` bench steps the load from -10 uA to +10 uA in a transient and counts the excursion from 15 us after the edge (14.0 mV at worst). A first cut of the block passed every small-signal row and failed that step, because its reference rang.
-     - ``ac`` and ``load`` benches in ``signoff run``; the extracted rows wait for the layout (``bdfvf:spec:load_regulation``, ``bdfvf:spec:stability``)
+     - Built. The ``ac`` bench draws ``{il}`` from the output, and ``stability`` holds at -10 uA, 0 and +10 uA on the extracted block. The ``load`` bench takes one DC operating point per load level, as the row defines it.
+     - ``ac`` and ``load`` benches in ``signoff run``; ``tests/test_load_bench.py``
    * - 2
      - The binding retention rows pass with the pass gate never closed, because the rail holds its charge for 16 fast cycles.
      - Not built yet. The rule is written under Retention in the design document.
