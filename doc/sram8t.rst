@@ -135,7 +135,7 @@ Sizing
      - 0.42
      - 70.5 uA at ss, 125 C
 
-The header carries the write of one row, eight pull-ups each drawing their current at 1.4 V across them, 0.79 mA at worst (ff, 125 C), and takes the least number of 7/0.15 fingers that carries it with 50 mV across at every condition, seven. The pass gate carries the leakage of the 64 cells into ``vdda`` at 1.2 V (the off pull-up, the off pull-down and the pass gate of the node at 1 to a bit line at 0 in each cell, 0.54 uA at ff, 125 C) with 5 mV across. Its well sits 0.6 V above its source in retention, past the 0.3 V of reverse bias of the 10 um tables, so its finger is read at 0.3 V and taken at half, and one finger of 7/0.15 carries the leakage 6.4 times over at the worst condition.
+The header carries the write of one row, eight pull-ups each drawing their current at 1.4 V across them, 0.79 mA at worst (ff, 125 C), and takes the least number of 7/0.15 fingers that carries it with 50 mV across the devices at every condition of the tables, before the wiring of the cell, seven. The pass gate carries the leakage of the 64 cells into ``vdda`` at 1.2 V (the off pull-up, the off pull-down and the pass gate of the node at 1 to a bit line at 0 in each cell, 0.54 uA at ff, 125 C) with 5 mV across. Its well sits 0.6 V above its source in retention, past the 0.3 V of reverse bias of the 10 um tables, so its finger is read at 0.3 V and taken at half, and one finger of 7/0.15 carries the leakage 6.4 times over at the worst condition.
 
 The balances were compared once with ngspice on the same devices (``tests/test_sram.py``): at tt, 27 C, 1.8 V the tables give a read bump of 222.3 mV against 221.2 mV from an operating point, a write level of 195.7 mV against 195.1 mV, and a read current of 108.3 uA against 108.4 uA.
 
