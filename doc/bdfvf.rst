@@ -1019,7 +1019,7 @@ One row moves by more than 10% of its limit. The bandwidth falls by 0.22 MHz, be
 Stretch rows
 ------------
 
-The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores), the falling slopes from the log of the ``slew`` post of the same run. The run of commit 8a06091 gives the same figures at these corners and, at ``ff_high_rc`` (125 C, 1.98 V), 0.560 % of distortion, 1316 fF and a rising slope of 0.412 V/us. The crossings are under "Crossings".
+The stretch rows are bounded by the class-AB figures of Table I of "Bulk-Driven Flipped Voltage Follower" (section IV), which come from a 0.35 um process at VDD = 1.5 V to 2 V. ``signoff run`` measures them at the corners of the block (each at its own temperature and supply) and prints them without gating. The figures below come from ``signoff run signoff/bdfvf.toml`` in CI on commit 9520d4d (2 cores), the falling slopes from the log of the ``slew`` post of the same run, and the noise figures from the run of commit 0db2327 with Sparse 1.3. ngspice runs no noise analysis under the KLU solver, so since commit 9520d4d the ``noise`` bench gives no value and ``signoff run`` prints the row as not measured. The run of commit 8a06091 gives the same figures at these corners and, at ``ff_high_rc`` (125 C, 1.98 V), 0.560 % of distortion, 1316 fF and a rising slope of 0.412 V/us. The crossings are under "Crossings".
 
 .. list-table:: Stretch rows on the extracted block
    :header-rows: 1
