@@ -375,7 +375,7 @@ The unit current into one MNB-sized sink is 97.4 nA at tt, 27 C, 1.8 V (``python
 Bias study
 ----------
 
-The paper's Fig. 4 drives MP3 from ``y``, which leaves the quiescent current to the supply and the temperature. Four schemes were sized by the tool and run on the schematic at every corner and condition of the binding rows, scheme d in three attempts (d, e and f). Each attempt is written by ``python -m blubuffersizer size --scheme X`` to ``designs/attempts/X.toml`` (scheme b, the block, with ``--out designs/bdfvf.toml``), its netlists by ``python -m blubuffersizer --design designs/attempts/X.toml netlist --folder build/attempts/X``, and each bench by ``signoff sim signoff/bdfvf.toml BENCH --schematic --samples 0 -D cells=build/attempts/X``. The tables give the worst figure of each row over all its conditions and where it falls. Attempt a has no nodes ``r``, ``d`` and ``e``, so ngspice ignores the benches' ``.nodeset`` there.
+The paper's Fig. 4 drives MP3 from ``y``, which leaves the quiescent current to the supply and the temperature. Four schemes were sized by the tool and run on the schematic at every corner and condition of the binding rows, scheme d in three attempts (d, e and f). Each attempt is written by ``python -m blubuffersizer size --scheme X`` to ``designs/attempts/X.toml`` (scheme b, the block, with ``--out designs/bdfvf.toml``), its netlists by ``python -m blubuffersizer --design designs/attempts/X.toml netlist --folder build/attempts/X``, and each bench by ``signoff sim signoff/bdfvf.toml BENCH --schematic --samples 0 -D cells=build/attempts/X``. The tables give the worst figure of each row over all its conditions and where it falls. Their ``load_regulation`` figures, and those of the extracted attempts below but for attempt f, were read by the ``load`` bench of that time, 15 us after a load step and over a ramp back, not at DC. Attempt a has no nodes ``r``, ``d`` and ``e``, so ngspice ignores the benches' ``.nodeset`` there.
 
 Attempt a
 ~~~~~~~~~
@@ -836,14 +836,14 @@ Attempt e raises the copy to 0.15 with a fold of 4, so ``f`` carries about 0.2 u
      - ss, -40 C, 1.62 V, Vin 1.1 V
      - 0 of 24
 
-Attempt f takes three CYO units, and the layout now stacks the push and copy rows at the top of each bank, next to the channel, which took the wiring at ``f`` from 55 fF to 41 fF. It misses the bandwidth on the schematic (0.81 MHz at ss, -40 C, 7 of 54), where the coupling of the drawn pair that CYO works against is absent. On its R/C extraction (``signoff run``) DRC, LVS and PEX are clean and every row holds but load regulation: the quiescent current is 5.44 uA at worst (ff, -40 C, 1.98 V), and load regulation is 15.58 mV at tt, -40 C, 1.62 V, Vin = 1.1 V (2 of 54 outside). The step to +10 uA kicks ``e`` through the wiring (9.5 fF from ``w`` to ``e``), and with CD at three units the reference rings for two periods of about 10 us, so the output is still 15 mV off 15 us after the edge. Edits of that extracted netlist, not kept in the project, show the conflict: five CD units settle the step within 5.2 mV but the cell then needs MNS at 0.5/6 or shorter to start within 200 us at ss, -40 C, 1.62 V, and the sink's supply ripple, which the reference loop cannot follow above a few kHz, takes PSRR at ss, 125 C, 1.98 V, Vin = 1.1 V from 30.8 dB to 27.5 dB. A run of the ``startup`` bench outside CI with a 1 ms ramp on the extracted attempt f is recorded under "Start-up with a slow ramp".
+Attempt f takes three CYO units, and the layout now stacks the push and copy rows at the top of each bank, next to the channel, which took the wiring at ``f`` from 55 fF to 41 fF. It misses the bandwidth on the schematic (0.81 MHz at ss, -40 C, 7 of 54), where the coupling of the drawn pair that CYO works against is absent. On its R/C extraction DRC, LVS and PEX are clean. ``signoff run signoff/bdfvf.toml --only lock,drc,lvs,pex,spec`` with attempt f drawn as the block, outside CI on commit 0d92fbf with the ``load`` bench of commit da4719e, meets every binding row at tt, ss and ff, with the quiescent current at 5.445 uA at worst (ff, -40 C, 1.98 V) and load regulation at 11.61 mV at worst over the four corners (``ff_high_rc``, 125 C, 1.62 V, Vin = 1.5 V). PSRR misses at the crossing ``ff_high_rc``, 24.48 dB at 125 C, 1.98 V, Vin = 1.1 V (12 of 72 conditions outside, all of them at that crossing), where the block holds 37.3 dB. Edits of an earlier extraction of attempt f, not kept in the project, showed that with five CD units the cell needs MNS at 0.5/6 or shorter to start within 200 us at ss, -40 C, 1.62 V, and that the sink's supply ripple, which the reference loop cannot follow above a few kHz, then takes PSRR at ss, 125 C, 1.98 V, Vin = 1.1 V from 30.8 dB to 27.5 dB. A run of the ``startup`` bench outside CI with a 1 ms ramp on the extracted attempt f is recorded under "Start-up with a slow ramp".
 
 Choice
 ~~~~~~
 
 Scheme b stays the block (``designs/bdfvf.toml``). It is the only attempt that holds every row but the quiescent current on its extraction, and its one miss is 9.42 uA against 6 uA (9.48 uA before MN12 fell to a quarter unit). Attempts d and f meet the quiescent current on their extraction (5.24 uA and 5.44 uA), the extracted run of attempt e was stopped before its figures were written, and each attempt misses another row that the block meets, so none may replace it. Attempt a misses five rows because the supply and the temperature set its current, and attempt c cannot hold the loop stable while it sources the load.
 
-The study leaves the quiescent current out of reach with this reference and this push drive. The supply-independent Ib and the narrower push fingers took the predicted and extracted current under 5.5 uA, but three rows pull against each other through two small nodes. A start-up sink strong enough to start the cell within 200 us at 1.62 V carries supply ripple into ``e`` above the bandwidth of the reference loop, so PSRR falls under 30 dB. The CD that lets such a sink start the cell in time lets the reference ring after a load step that couples into ``e``, so load regulation passes 15 mV. The push loop at a m near 9 needs ``f`` and ``w`` faster than their 40 fF to 60 fF of wiring allow, and the CYO that damps it cuts the bandwidth at ss, -40 C. A next attempt would shield ``e`` from ``w`` and ``f`` in the channel, filter the sink at ``k`` and give ``f`` a lower impedance.
+The study leaves the quiescent current out of reach with this reference and this push drive. The supply-independent Ib and the narrower push fingers took the predicted and extracted current under 5.5 uA, but start-up, PSRR and bandwidth pull against each other through two small nodes. A start-up sink strong enough to start the cell within 200 us at 1.62 V carries supply ripple into ``e`` above the bandwidth of the reference loop, and attempt f misses PSRR at ``ff_high_rc``, the crossing that holds the least bias. The push loop at a m near 9 needs ``f`` and ``w`` faster than their 40 fF to 60 fF of wiring allow, and the CYO that damps it cuts the bandwidth at ss, -40 C. A next attempt would filter the sink at ``k``, raise the supply rejection of attempt f at ``ff_high_rc`` and give ``f`` a lower impedance.
 
 Start-up with a slow ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~
