@@ -25,7 +25,7 @@ LEVELS = tuple(round(1.1 + 0.025 * step, 3) for step in range(17))
 # and a ramp back to -10 uA, in place of the DC levels of benches/load.sp
 STEP_SOURCE = "iload out 0 dc 0 pwl(0 0 2u -10u 10u -10u 10.1u 10u 30u 10u 70u -10u 75u -10u)"
 
-# windows of that load, in seconds, from the edge of the step
+# windows of that load, in seconds; the first starts at the edge of the step
 STEP = (10e-6, 25e-6)
 SETTLED = (25e-6, 30e-6)
 RAMP = (30e-6, 75e-6)

@@ -1,10 +1,7 @@
 """The load bench's reading against a DC sweep of the load on the same extracted block.
 
-Both readings run at ff_high_rc, -40 C, 1.98 V, Vin = 1.5 V, the condition
-where the reference loop of the block is least damped. The bench takes one
-operating point per load level; the sweep steps the load by 1 uA from the
-deck that signoff wrote for the bench, so the two share the extraction, the
-models and the nodeset.
+The sweep steps the load by 1 uA from the deck that signoff wrote for the
+bench, so the two share the extraction, the models and the nodeset.
 """
 
 import re
