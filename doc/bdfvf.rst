@@ -8,7 +8,7 @@ Specification
 
 The table below holds every row of the specification with its limit, its figure at tt, 27 C, 1.8 V and its worst figure over every corner and condition of the row, all on the R/C-extracted block. The corners are the three of the specification (tt, ss with high resistance and capacitance, ff with low) and the crossing ``ff_high_rc`` (ff with high resistance and capacitance). The other crossings of transistors against passives and of the two device types run outside CI (see "Crossings"). Stretch rows run at each corner's own temperature and supply, are printed by ``signoff run`` and gate nothing.
 
-Every row is measured with ``in`` driven from an ideal voltage source. The block hangs 1.2 pF to 1.5 pF on ``in`` (``input_capacitance``), and CGI and CYI tie ``g`` and ``y`` to it, so a source resistance becomes part of the replica loop. It lowers the bandwidth and raises the peaking. In one run of the ``ac`` decks of commit da4719e at tt, 27 C, 1.8 V outside CI, 100 kOhm in series with the source took the bandwidth at no load from 2.39 MHz to 0.91 MHz (Vin = 1.1 V), and the peaking while the block sinks 10 uA from 1.04 dB to 7.70 dB (Vin = 1.5 V). ngspice applies no temperature coefficient to res_xhigh_po (one 0.35 um by 65 um body reads 479.2 kOhm at -40 C, 27 C and 125 C under the kit library of the benches), so the figures at -40 C and 125 C hold the reference resistor at its 27 C value. The quiescent current is the one binding row that the block misses, and it stands in ``signoff/pending`` with the reason that the bias study gives. ``python -m blubuffersizer datasheet`` writes the table from the ``values.csv`` of a ``signoff run``.
+Every row is measured with ``in`` driven from an ideal voltage source. The block hangs 1.2 pF to 1.5 pF on ``in`` (``input_capacitance``), and CGI and CYI tie ``g`` and ``y`` to it, so a source resistance becomes part of the replica loop. It lowers the bandwidth and raises the peaking. In runs of the ``ac`` decks of commit da4719e at tt, 27 C, 1.8 V outside CI, 100 kOhm in series with the source took the bandwidth at no load from 2.39 MHz to 0.91 MHz (Vin = 1.1 V), and the peaking while the block sinks 10 uA from 1.04 dB to 7.70 dB (Vin = 1.5 V). ngspice applies no temperature coefficient to res_xhigh_po (one 0.35 um by 65 um body reads 479.2 kOhm at -40 C, 27 C and 125 C under the kit library of the benches), so the figures at -40 C and 125 C hold the reference resistor at its 27 C value. The quiescent current is the one binding row that the block misses, and it stands in ``signoff/pending`` with the reason that the bias study gives. ``python -m blubuffersizer datasheet`` writes the table from the ``values.csv`` of a ``signoff run``.
 
 .. include:: bdfvf_rows.rst
 
