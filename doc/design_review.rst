@@ -39,7 +39,7 @@ Plan review
      - A bias that feeds MP3 from a mirror can only source the mirrored current, far below the 10 uA load.
      - high
      - Attempt B drives MP3 with I3 = m (Ib - a I1), so the push current follows the loop. It is the chosen scheme.
-     - attempts table of the bias study in the design document; ``load_regulation`` row, still open (``bdfvf:spec:load_regulation``)
+     - attempts table of the bias study in the design document; ``load_regulation`` row in ``signoff run``
    * - O3
      - Rows held to the schematic and faults aimed at unmet rows had no pending keys, so CI would fail instead of open.
      - high
@@ -112,7 +112,7 @@ Review of steps 3 and 4
      - bias study in the design document; ``bandwidth`` row on the extracted block in ``signoff run``; ``bdfvf:spec:quiescent_current``
    * - S2
      - MP3 has 0.12 V across it at VDD = 1.62 V and Vin = 1.5 V, so a push sized at saturation cannot source 10 uA there.
-     - The sizing estimates MP3's current at that point from the pfet table (ratios 0.81 to 0.82 of saturation) and sets the ceiling at 18 uA. Load regulation holds on the extracted block with 10.97 mV at ff_high_rc, -40 C, 1.98 V, Vin = 1.5 V, with MN12 at a quarter unit.
+     - The sizing estimates MP3's current at that point from the pfet table (ratios 0.81 to 0.82 of saturation) and sets the ceiling at 18 uA. Load regulation holds on the extracted block with 7.75 mV at worst (ff_high_rc, -40 C, 1.62 V, Vin = 1.5 V).
      - ``load_regulation`` row on the extracted block in ``signoff run``; notes ``push_*`` in ``designs/bdfvf.toml``
    * - S3
      - If a connection of ``y`` lands on the drain side of MN4C's tie, the MN4 fault leaves the gate line floating and ngspice voids the run, or the cut is rejoined.
