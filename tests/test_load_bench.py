@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from blubuffersizer import ROOT, spice
+from blubuffersizer import ROOT, plots, spice
 
 CONDITION = ("ff_high_rc", "temp=-40", "vdd=1.98", "vin=1.5")
 FOLDER = "ff_high_rc_temp_-40.0_vdd_1.98_vin_1.5"
@@ -46,12 +46,9 @@ def bench_reading(out):
     return float(found[0]), out / "spec" / "load" / FOLDER
 
 
-def sweep_deck(bench_deck):
+def sweep_deck(run):
     """The deck that signoff wrote for the bench, with a DC sweep in place of its control block."""
-    lines = bench_deck.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
-    assert len(starts) == 1, "the written load deck has no single .control block"
-    return "\n".join(lines[: starts[0]]) + "\n" + SWEEP
+    return "\n".join(["load sweep", *plots.bench_circuit("run", run)]) + "\n" + SWEEP
 
 
 def test_load_bench_agrees_with_a_dc_sweep(tmp_path):
@@ -59,7 +56,7 @@ def test_load_bench_agrees_with_a_dc_sweep(tmp_path):
     folder = tmp_path / "sweep"
     folder.mkdir()
     shutil.copy(run / "cells.spice", folder / "cells.spice")
-    text = spice.run(sweep_deck((run / "run.sp").read_text()), folder, "sweep")
+    text = spice.run(sweep_deck(run), folder, "sweep")
     found = re.findall(r"^sweep_mv\s*=\s*([-+0-9.eE]+)", text, re.M)
     assert len(found) == 1, text
     sweep_mv = float(found[0])
@@ -67,6 +64,7 @@ def test_load_bench_agrees_with_a_dc_sweep(tmp_path):
     assert bench_mv == pytest.approx(sweep_mv, abs=TOLERANCE_MV)
 
 
-def test_sweep_deck_needs_one_control_block():
-    with pytest.raises(AssertionError, match="no single .control block"):
-        sweep_deck("title\nvdd vdd 0 1.8\n.end\n")
+def test_written_deck_without_a_control_block_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at tt\nvdd vdd 0 1.8\n.end\n")
+    with pytest.raises(plots.PlotError, match="has no .control block"):
+        sweep_deck(tmp_path)
