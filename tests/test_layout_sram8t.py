@@ -59,12 +59,16 @@ def test_top_cell_is_named_for_the_schematic(cell):
     assert cell.name == sram.BITCELL == sram8t.CELL
 
 
-def test_pitch_is_the_bounding_box(cell):
+def test_boundary_is_the_pitch(cell):
     width, height = sram8t.pitch(sizing_of(BASE))
     assert (width, height) == pytest.approx((5.975, 1.48))
-    (x0, y0), (x1, y1) = cell.bounding_box()
+    [((x0, y0), (x1, y1))] = boxes(cell, "prboundary")
     assert (x0, y0, x1, y1) == pytest.approx((0, 0, width, height))
     assert width * height < 10
+    # psdm of the p-tap over the left and bottom edges, nsdm over the bottom and
+    # top edges, npc of the wwl contact over the right edge
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    assert (x0, y0, x1, y1) == pytest.approx((-0.125, -0.125, width + 0.005, height + 0.125))
 
 
 def test_pitch_follows_the_widths():
@@ -108,6 +112,45 @@ def meets(box, side):
 def test_shapes_meet_an_edge_or_clear_their_mirror(cell, name, side):
     near = gdstk.boolean(shapes(cell, name), strip(side, SPACING[name] / 2 - 0.001), "and")
     assert all(meets(piece.bounding_box(), side) for piece in near)
+
+
+def enclosure_misses(inner, outer, margin):
+    """Boxes of the inner shapes grown square by margin that the outer shapes leave uncovered."""
+    if not inner:
+        raise ValueError("no inner shapes")
+    grown = gdstk.offset(inner, margin, join="miter")
+    return [p.bounding_box() for p in gdstk.boolean(grown, outer, "not") if p.area() > 1e-9]
+
+
+def test_enclosure_misses_a_shape_just_inside_the_margin():
+    inner = [gdstk.rectangle((0, 0), (1, 1))]
+    assert enclosure_misses(inner, [gdstk.rectangle((-0.125, -0.125), (1.125, 1.125))], 0.125) == []
+    assert enclosure_misses(inner, [gdstk.rectangle((-0.125, -0.12), (1.125, 1.125))], 0.125) != []
+    assert enclosure_misses(inner, [gdstk.rectangle((-0.125, -0.125), (1.12, 1.125))], 0.125) != []
+    with pytest.raises(ValueError):
+        enclosure_misses([], inner, 0.125)
+
+
+def touching(shapes_of, layer_shapes):
+    """The shapes that overlap any of layer_shapes, whole."""
+    return [p for p in shapes_of if gdstk.boolean([p], layer_shapes, "and")]
+
+
+@pytest.mark.parametrize("widths", [BASE, WIDE], ids=["base", "wide"])
+@pytest.mark.parametrize("layout", ["cell", "array"])
+def test_implants_and_npc_enclose_at_the_edges_too(widths, layout):
+    # nsd.5a, psd.5a (0.125 um, no diffusion butts a tap here) and licon.15 (0.1 um) of the kit's rules
+    if layout == "cell":
+        cell = sram8t.draw(sizing_of(widths)).cells[0]
+    else:
+        cell = sram8t.array(sizing_of(widths), 2, 2).cells[0]
+    active = shapes(cell, "diff") + shapes(cell, "tap")
+    for implant in ("nsdm", "psdm"):
+        inside = touching(active, shapes(cell, implant))
+        assert enclosure_misses(inside, shapes(cell, implant), 0.125) == [], implant
+    poly_cuts = gdstk.boolean(shapes(cell, "licon1"), shapes(cell, "poly"), "and")
+    assert len(poly_cuts) >= 5
+    assert enclosure_misses(poly_cuts, shapes(cell, "npc"), 0.1) == []
 
 
 def edge_spans(cell, name, side):
@@ -175,7 +218,7 @@ def test_array_mirrors_every_other_cell():
     assert [flip for _, _, flip in found] == [False, True, True, False]
     top = sram8t.array(sizing_of(BASE), 2, 2).cells[0]
     (x0, y0), (x1, y1) = top.bounding_box()
-    assert (x0, y0, x1, y1) == pytest.approx((0, 0, 2 * width, 2 * height))
+    assert (x0, y0, x1, y1) == pytest.approx((-0.125, -0.125, 2 * width + 0.125, 2 * height + 0.125))
     # wwl and rwl of each row, and the vss rail that both rows share
     assert len([b for b in boxes(top, "met2") if b[1][0] - b[0][0] > 2 * width - 1e-6]) == 5
 

@@ -12,8 +12,11 @@ CELL = "sram8t_cell"
 # the cell about its right and its top edge: cells of a column share the
 # diffusion of bl, rbl, blb and the rails at their common edge, cells of a row
 # share the word line contacts, and four cells share the p-tap at a corner.
-# Cuts stay inside the cell, so a cell alone is complete and its bounding box
-# is its pitch.
+# Cuts stay inside the cell. Where diffusion, tap or a poly cut lies on or near
+# an edge, its implant or npc hangs over that edge by its enclosure; the mirror
+# image beside it has the same layer there, so a cell alone is complete and an
+# array is the same as without the overhang. The boundary (prBoundary) is the
+# pitch.
 
 ROLES = ("pull_up", "pull_down", "pass_gate", "read_driver", "read_access")
 LENGTH = 0.15
@@ -191,14 +194,15 @@ def contacts(cell, xs, ys):
 
 
 def gate_pad(cell, xs, ys, li_along_x=True, inside=(-math.inf, math.inf)):
-    """Poly contact with its poly, npc and li around the cut (xs, ys), clipped to the x range inside."""
+    """Poly contact with its poly, npc and li around the cut (xs, ys); poly and li are clipped to the x range inside."""
 
     def grown(margin):
         return (max(inside[0], xs[0] - margin), min(inside[1], xs[1] + margin))
 
     box(cell, "licon1", xs, ys)
     box(cell, "poly", grown(POLY_OVER_CUT_END), (ys[0] - POLY_OVER_CUT, ys[1] + POLY_OVER_CUT))
-    box(cell, "npc", grown(NPC_OVER_CUT), (ys[0] - NPC_OVER_CUT, ys[1] + NPC_OVER_CUT))
+    # npc keeps its enclosure of the cut across the edge
+    box(cell, "npc", (xs[0] - NPC_OVER_CUT, xs[1] + NPC_OVER_CUT), (ys[0] - NPC_OVER_CUT, ys[1] + NPC_OVER_CUT))
     if li_along_x:
         box(cell, "li1", grown(LI_OVER_CUT), ys)
     else:
@@ -250,12 +254,14 @@ def draw_cell(sizing):
     n_left = snap(read_left - IMPLANT_OVER - 0.01)
     c_split = snap(plan.c_top + IMPLANT_OVER + 0.01)
     de_split = snap(plan.d1 + (plan.e0 - plan.d1) / 2)
-    box(cell, "psdm", (0.0, n_left), (0.0, tap_top + IMPLANT_OVER))
-    box(cell, "nsdm", (n_left, plan.c0 - IMPLANT_OVER), (0.0, height))
+    # the implants of the p-tap and of the n-diffusion that meets the bottom and
+    # top edges hang over those edges, the p-tap's over the left one too
+    box(cell, "psdm", (-IMPLANT_OVER, n_left), (-IMPLANT_OVER, tap_top + IMPLANT_OVER))
+    box(cell, "nsdm", (n_left, plan.c0 - IMPLANT_OVER), (-IMPLANT_OVER, height + IMPLANT_OVER))
     box(cell, "psdm", (plan.c0 - IMPLANT_OVER, plan.c1 + IMPLANT_OVER), (0.0, c_split))
     box(cell, "nsdm", (ntap_x[0] - IMPLANT_OVER, ntap_x[1] + IMPLANT_OVER), (c_split, height))
     box(cell, "psdm", (plan.d0 - IMPLANT_OVER, de_split), (plan.d_bottom - IMPLANT_OVER, height))
-    box(cell, "nsdm", (de_split, width), (0.0, height))
+    box(cell, "nsdm", (de_split, width), (-IMPLANT_OVER, height + IMPLANT_OVER))
 
     # poly: qb across rd and pdl, up a step beside the well, across pul to its pad
     driver_left = min(part("read_driver")[0], part("pull_down_left")[0])
@@ -282,7 +288,7 @@ def draw_cell(sizing):
     box(cell, "poly", (part("pass_gate_right")[0] - ENDCAP, width), plan.gate1)
     gate_pad(cell, plan.right_x, plan.wwl_right_cut, inside=(0.0, width))
     # npc runs into that of the mirrored row below
-    box(cell, "npc", (plan.right_x[0] - NPC_OVER_CUT, width), (0.0, plan.wwl_right_cut[1] + NPC_OVER_CUT))
+    box(cell, "npc", (plan.right_x[0] - NPC_OVER_CUT, plan.right_x[1] + NPC_OVER_CUT), (0.0, plan.wwl_right_cut[1] + NPC_OVER_CUT))
     box(cell, "poly", (plan.right_x[0] - POLY_OVER_CUT_END, width), (plan.wwl_right_cut[0] - POLY_OVER_CUT, plan.gate1[1]))
     box(cell, "li1", (plan.right_x[1], width), plan.wwl_right_cut)
 
@@ -374,6 +380,8 @@ def draw_cell(sizing):
     # metal 2 tracks
     for track in (plan.vss_rail, plan.wwl_track, plan.rwl_track):
         box(cell, "met2", (0.0, width), track)
+
+    box(cell, "prboundary", (0.0, width), (0.0, height))
 
     # ports
     pin(cell, "met2", "vss", 0.0, plan.vss_rail[0], width, plan.vss_rail[1])
