@@ -142,11 +142,11 @@ The balances were compared once with ngspice on the same devices (``tests/test_s
 Layout
 ------
 
-The bitcell is 5.755 um by 1.480 um (8.52 um2, the ``bitcell_area`` stretch row at most 10 um2) with the widths of ``designs/sram8t.toml``. Its columns run, from left to right, p-tap, read port (the read driver on ``qb`` with the read access above it and ``rbl`` at the top), the left pull-down and pass gate (``bl`` at the top), the two pull-ups, and the right pass gate and pull-down (``blb`` at the bottom), crossed by horizontal gates at two levels. An array mirrors the cell about its right and its top edge, so a 2x2 block repeats by translation. Cells of a column share the n-diffusion of ``bl``, ``rbl`` and the ``vss`` sources at their common edge and share the ``vss`` rail on the top edge, cells of a row share the poly, li1 and metal of the word-line contacts (``rwl`` on the left edge, ``wwl`` on the right), and four cells share the p-tap at a corner. No cut straddles an edge, so a cell drawn alone is complete. The n-tap of the pull-ups lies wholly inside each cell, because a cell alone needs 0.18 um of n-well around it, which sets the height. ``vdda`` runs down the column only, so the array joins its columns at the edge.
+The bitcell's pitch is 5.755 um by 1.480 um (8.52 um2, the area each cell takes in an array) with the widths of ``designs/sram8t.toml``, and a prBoundary shape marks it. Its columns run, from left to right, p-tap, read port (the read driver on ``qb`` with the read access above it and ``rbl`` at the top), the left pull-down and pass gate (``bl`` at the top), the two pull-ups, and the right pass gate and pull-down (``blb`` at the bottom), crossed by horizontal gates at two levels. An array mirrors the cell about its right and its top edge, so a 2x2 block repeats by translation. Cells of a column share the n-diffusion of ``bl``, ``rbl`` and the ``vss`` sources at their common edge and share the ``vss`` rail on the top edge, cells of a row share the poly, li1 and metal of the word-line contacts (``rwl`` on the left edge, ``wwl`` on the right), and four cells share the p-tap at a corner. No cut straddles an edge. Where n-diffusion meets the bottom or top edge, and where the p-tap meets the left and bottom edges, the implant hangs 0.125 um over the edge, and the npc of the ``rwl`` and ``wwl`` contacts hangs 0.005 um over the left and right edges, so that a cell drawn alone keeps the enclosures of the kit's rules nsd.5a and psd.5a (0.125 um) and licon.15 (0.1 um). In an array the overhang falls on the same layer of the mirrored neighbour: 4x4 arrays of both width sets of the tests, drawn with it (commit a4c459d) and without it (commit 84b4758), hold the same shapes on every layer inside their outline (compared once, outside the tests). With the overhang the cell's bounding box is 5.885 um by 1.730 um, 10.18 um2, and that is the figure of the ``bitcell_area`` stretch row, which it misses (at most 10 um2; ``signoff run signoff/retention.toml`` on commit a4c459d). The n-tap of the pull-ups lies wholly inside each cell, because a cell alone needs 0.18 um of n-well around it, which sets the height. ``vdda`` runs down the column only, so the array joins its columns at the edge.
 
 The sleep switch is 10.34 um by 20.35 um (210.42 um2). The header row of seven fingers lies above the pass-gate row with dummies on ``vdd`` at each end, both rows in one n-well inside an n-tap ring on ``vdd``, and a p-tap ring on ``vss`` around both. One met3 plate joins the ``vdda`` buses of the two rows, and another carries ``vdd`` from the header to the n-tap ring.
 
-``signoff run signoff/retention.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex of both cells, in CI from commit cd53c35 on. Arrays of 2x1, 1x2, 2x2 and 4x4 cells, drawn by ``blubuffersizer.layout.sram8t.array`` with the sizing's widths and with a set of 0.84 um pull-downs and read devices, passed drc and lvs in study runs with their own configurations, which are not kept in the project. ``tests/test_layout_sram8t.py`` runs the KLayout deck on 2x1, 1x2 and 2x2 arrays of two width sets.
+``signoff run signoff/retention.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex of both cells, in CI from commit cd53c35 on. Arrays of 2x1, 1x2, 2x2 and 4x4 cells, drawn by ``blubuffersizer.layout.sram8t.array`` with the sizing's widths and with a set of 0.84 um pull-downs and read devices, passed drc and lvs in study runs with their own configurations, which are not kept in the project, with the cell as drawn before commit a4c459d added the overhang; they were not run since. ``tests/test_layout_sram8t.py`` runs the KLayout deck on 2x1, 1x2 and 2x2 arrays of two width sets. It also measures nsd.5a, psd.5a and licon.15 on the cell alone and on 2x2 arrays of both width sets, because the drc of ``signoff run`` does not report them where the enclosed shape lies on the edge of its implant or npc: ``signoff run signoff/retention.toml --only drc`` passed on the cell of commit 84b4758, which broke all three at its edges, and so did the kit's decks ``sky130A_mr.drc`` and ``sky130A.lydrc`` run on it with KLayout.
 
 Bitcell margins
 ---------------
