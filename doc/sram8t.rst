@@ -146,7 +146,7 @@ The bitcell's pitch is 5.755 um by 1.480 um (8.52 um2, the area each cell takes 
 
 The sleep switch is 10.34 um by 20.35 um (210.42 um2). The header row of seven fingers lies above the pass-gate row with dummies on ``vdd`` at each end, both rows in one n-well inside an n-tap ring on ``vdd``, and a p-tap ring on ``vss`` around both. One met3 plate joins the ``vdda`` buses of the two rows, and another carries ``vdd`` from the header to the n-tap ring.
 
-``signoff run signoff/retention.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex of both cells, in CI from commit cd53c35 on. Arrays of 2x1, 1x2, 2x2 and 4x4 cells, drawn by ``blubuffersizer.layout.sram8t.array`` with the sizing's widths and with a set of 0.84 um pull-downs and read devices, passed drc and lvs in study runs with their own configurations, which are not kept in the project, with the cell as drawn before commit a4c459d added the overhang; they were not run since. ``tests/test_layout_sram8t.py`` runs the KLayout deck on 2x1, 1x2 and 2x2 arrays of two width sets. It also measures nsd.5a, psd.5a and licon.15 on the cell alone and on 2x2 arrays of both width sets, because the drc of ``signoff run`` does not report them where the enclosed shape lies on the edge of its implant or npc: ``signoff run signoff/retention.toml --only drc`` passed on the cell of commit 84b4758, which broke all three at its edges, and so did the kit's decks ``sky130A_mr.drc`` and ``sky130A.lydrc`` run on it with KLayout.
+``signoff run signoff/retention.toml`` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex of both cells, in CI from commit cd53c35 on. Arrays of 2x1, 1x2, 2x2 and 4x4 cells, drawn by ``blubuffersizer.layout.sram8t.array`` with the sizing's widths and with a set of 0.84 um pull-downs and read devices, passed drc and lvs in study runs with their own configurations, which are not kept in the project, with the cell as drawn before commit a4c459d added the overhang; they were not run since. ``tests/test_layout_sram8t.py`` runs the KLayout deck on 2x1, 1x2 and 2x2 arrays of two width sets. It also measures nsd.5a, psd.5a and licon.15 on the cell alone and on 2x2 arrays of both width sets, because the drc of ``signoff run`` does not report them at the cell's edges: ``signoff run signoff/retention.toml --only drc`` passed on the cell of commit 84b4758, which broke all three at its edges, and so did the kit's decks ``sky130A_mr.drc`` and ``sky130A.lydrc`` run on it with KLayout.
 
 Bitcell margins
 ---------------
